@@ -1,0 +1,53 @@
+# Azolock build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := $(sort $(basename $(notdir $(wildcard leaf/*.leaf))))
+LEAVES := $(filter-out example,$(LEAVES))
+SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists schematics clean
+.PRECIOUS: xschem/%.sch
+all: netlists
+
+schematics: $(SCHEMATICS)
+netlists: $(NETLISTS)
+
+# generate each schematic from its leaf description
+xschem/%.sch: leaf/%.leaf tools/schgen.py
+	$(PYTHON) tools/schgen.py $< $@
+
+# netlist with the kit's xschemrc; undo in memory so parallel runs don't collide
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $(CURDIR)/$< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+clean:
+	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff demo deps
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+# print the open items, then sign off every configuration whole
+signoff: netlists
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: netlists unit signoff
+
+# whole loop from power-down release at typical, and its frequency plot
+demo: netlists
+	signoff sim signoff/azolock.toml release --corner typ_1p20V_25C
+	$(PYTHON) tools/measure.py trace build/signoff/azolock.sim.release/spec/release/typ_1p20V_25C/release.txt build/release_typ.csv
+	$(PYTHON) tools/plot_release.py build/release_typ.csv doc/release_typ.png

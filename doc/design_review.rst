@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification, the plan and the locked limits in
+hand. Each finding below was worked as a concrete case at its worst corner. All twelve findings of the first review are
+serious, and each was fixed in the plan before any circuit was drawn. The second review's cases came later and are
+tracked the same way.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After a long power-down the filter sits at 0 V. vcm alone is about 10 uA into 60 kohm and must lift about 5 pF
+       by 0.6 V, so the filter is still near 0.1 V when init ends, the OTA is off and the ring stands still.
+     - serious
+     - A vcm buffer of about 150 uA, on only during init, drives fp, fn and both plates of C1. Init lasts six
+       reference cycles.
+     - The release bench starts from pd high with every filter node at 0 V, at every corner (release_lock).
+   * - R2
+     - With pd high and ref still running, five ref-clocked sg13g2_dfrbp_1 draw 10 to 15 uA at ff, 1.32 V, 100 C
+       before any leakage.
+     - serious
+     - ref passes through a clock gate enabled by pd low before every clock pin.
+     - The powerdown bench runs with ref toggling at 100 MHz (powerdown_current).
+   * - R3
+     - A constant-gm current into rppd rises 1.4 to 1.6 times from 0 to 100 C, so vsw leaves the ring's tail no
+       room at 100 C and the filter's top leaves none for the pump at 1.08 V.
+     - serious
+     - vcm and vsw come from a temperature-flat current, flat within 5% from 0 to 100 C.
+     - Covered in later work: held_lock and the tuning rows at the fast corner, and the crossing ff, 1.08 V, 100 C
+       run for every block before the corners close. The bias bench prints vcm and vsw at each corner meanwhile.
+   * - R4
+     - A replica amplifier pair with its sources at avss changes its current and gm 10 to 60 times from ss, 0 C to
+       ff, 100 C, and loses its phase margin at ff.
+     - serious
+     - A tail-fed NMOS pair in weak inversion.
+     - The replica bench at every corner (replica_phase_margin), and the startup bench (replica_startup).
+   * - R5
+     - A 10-bit test code wraps at 1598 MHz, and the ring's forced top at ff is near 1750 MHz.
+     - serious
+     - code[10:0], saturating at 2047.
+     - Covered in later work with the test controller (test_code at the fast corner's high end).
+   * - R6
+     - A loop with a natural frequency of 9.5e6 rad/s locks near 1 us, but release_lock asks for 0.5% from 400 ns.
+     - serious
+     - The ring is centred at 800 MHz for fp = fn at typical, and the loop has Icp 25 uA, C1 20 pF and R 6 kohm.
+     - release_lock at typical.
+   * - R7
+     - At 250 MHz/V of supply sensitivity and a 120 ps converter chain, period jitter under the ripple is about
+       18 ps against 15 ps.
+     - serious
+     - Ring supply sensitivity target of 100 MHz/V and a converter chain of at most 80 ps at ss.
+     - The held bench at every corner (period_jitter), which also prints the ring's own jitter at a stage output.
+   * - R8
+     - One 500 ns release run of a 650-transistor macro takes about 40 minutes, over the 30 minutes that CI aims at.
+     - serious
+     - The long benches get minutes = 60, save only measured nodes and keep the logic minimal. Windows are never
+       shortened.
+     - CI's wall time and each long bench's CPU minutes are recorded in the README.
+   * - R9
+     - An OTA that sources ictl into the node that the replica's PMOS diode also sources leaves nothing to sink the
+       current, so pctl rises to avdd and the ring never starts.
+     - serious
+     - The OTA's fp-side drain sinks ictl straight from the replica's PMOS diode.
+     - The tuning bench and release_lock.
+   * - R10
+     - With the two OTA drain currents summed, ictl is the same for every fp minus fn, so Kvco is zero.
+     - serious
+     - ictl is the fp-side drain alone plus a floor sink of about 0.4 of one tail current.
+     - The tuning bench sweep, whose frequency must rise monotonically with fp minus fn (tuning_low, tuning_high).
+   * - R11
+     - An AND of up and dn into the low-active RESET_B of sg13g2_dfrbp_1 holds both flops cleared, so the pump never
+       switches.
+     - serious
+     - RESET_B is NOR(AND(up, dn) through a delay, rst).
+     - The PFD testbench with ref leading, lagging and aligned with fb, and release_lock.
+   * - R12
+     - Six stages each taken as inverting, wired straight with one crossing, put ph1 210 degrees after ph0.
+     - serious
+     - outp follows inp in each stage, the stages are wired straight and the ring closes crossed.
+     - The phase bench checks the order of ph0 to ph11 as well as their spacing (phase_spacing).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A tester that reads the low end and then raises test_hi with test_en still high can read a stale code, or a
+       count taken while the ring still slews from its low end to its high end. If test_en is already high at pd
+       release, the divider's time in reset loses counts.
+     - serious
+     - The test controller clears code_valid after init and on every change of test_en or test_hi, waits 32
+       reference cycles, then opens a new 512-cycle window.
+     - Not built yet. The rule stands in the test controller's open item, and test_code will cover it.
+   * - S2
+     - The ring runs freely during init, so the first ph0 edge that the divider counts after rst falls comes anywhere
+       in one ring period. A model that starts from another phase differs by up to 18 MHz from 100 ns on, against
+       8 MHz allowed.
+     - serious
+     - The release run measures ph0's phase at rst release, and the model starts its ring from that phase. The
+       window and limit of model_agreement stay as they are.
+     - Not built yet. The rule stands in the model's open item, and model_agreement will cover it.

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Schematic generator: turns a leaf description into an xschem schematic.
+
+Usage: schgen.py LEAF.leaf OUT.sch
+
+A leaf description holds one item a line ('*' starts a comment line, ';' a size reason):
+  .title words                 title of the cell
+  .ports name:dir ...          ports in order, dir is in, out or io
+  NAME d g s b nmos w=.. l=.. [ng=..]   ; reason     sg13_lv_nmos
+  NAME d g s b pmos w=.. l=.. [ng=..]   ; reason     sg13_lv_pmos
+  NAME p m body rppd w=.. l=.. [b=..]   ; reason     rppd poly resistor
+  NAME top bottom cmim w=.. l=..        ; reason     cap_cmim
+  NAME sg13g2_CELL PIN=net ...          ; reason     standard cell (supplies as VDD=.. VSS=..)
+Every device pin gets a net label, so the drawing is a placed list of devices.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+PDK = Path("/opt/pdk/ihp-sg13g2/libs.tech/xschem")
+KIT = {
+    "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", "sg13_lv_nmos", ["D", "G", "S", "B"]),
+    "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", "sg13_lv_pmos", ["D", "G", "S", "B"]),
+    "rppd": ("sg13g2_pr/rppd.sym", "rppd", ["P", "M"]),
+    "cmim": ("sg13g2_pr/cap_cmim.sym", "cap_cmim", ["c0", "c1"]),
+}
+PIN_SYMBOL = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}
+
+
+def fail(message):
+    sys.exit(f"schgen: {message}")
+
+
+def symbol_pins(path):
+    """Pin name to (x, y) centre, read from the symbol's B 5 boxes."""
+    pins = {}
+    for match in re.finditer(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", path.read_text()):
+        x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
+        pins[match[5]] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    if not pins:
+        fail(f"{path} has no pins")
+    return pins
+
+
+def parse(path):
+    title, ports, devices = path.stem, [], []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line, _, reason = raw.partition(";")
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{number}"
+        if words[0] == ".title":
+            title = " ".join(words[1:])
+        elif words[0] == ".ports":
+            for word in words[1:]:
+                name, _, direction = word.partition(":")
+                if direction not in PIN_SYMBOL:
+                    fail(f"{where}: port {word} needs :in, :out or :io")
+                ports.append((name, direction))
+        elif len(words) < 3:
+            fail(f"{where}: too few fields")
+        else:
+            kinds = [index for index, word in enumerate(words) if word in KIT or word.startswith("sg13g2_")]
+            if not kinds:
+                fail(f"{where}: no device kind")
+            kind = kinds[0]
+            devices.append((where, words[0], words[kind], words[1:kind] + words[kind + 1:], reason.strip()))
+    if not ports:
+        fail(f"{path} has no .ports line")
+    return title, ports, devices
+
+
+def device(where, name, kind, fields):
+    """Symbol, pin-to-net map and attribute text of one device."""
+    params = dict(field.split("=", 1) for field in fields if "=" in field)
+    nets = [field for field in fields if "=" not in field]
+    if kind in KIT:
+        symbol, model, pins = KIT[kind]
+        if kind == "rppd":
+            if len(nets) != 3:
+                fail(f"{where}: rppd takes p, m and body nets")
+            params.setdefault("b", "0")
+            attributes = f"name={name} w={params['w']} l={params['l']} model={model} body={nets[2]} spiceprefix=X b={params['b']} m=1"
+            nets = nets[:2]
+        elif kind == "cmim":
+            attributes = f"name={name} model={model} w={params['w']} l={params['l']} m=1 spiceprefix=X"
+        else:
+            attributes = f"name={name} l={params['l']} w={params['w']} ng={params.get('ng', 1)} m=1 model={model} spiceprefix=X"
+        if len(nets) != len(pins):
+            fail(f"{where}: {kind} takes {len(pins)} nets, got {len(nets)}")
+        return symbol, dict(zip(pins, nets)), attributes
+    if kind.startswith("sg13g2_"):
+        symbol = f"sg13g2_stdcells/{kind}.sym"
+        if not (PDK / symbol).exists():
+            fail(f"{where}: no symbol {symbol}")
+        supplies = {pin: params.pop(pin) for pin in ("VDD", "VSS") if pin in params}
+        if len(supplies) != 2 or nets:
+            fail(f"{where}: a standard cell takes PIN=net fields with VDD and VSS")
+        attributes = f"name={name} VDD={supplies['VDD']} VSS={supplies['VSS']} prefix=sg13g2_"
+        return symbol, params, attributes
+    fail(f"{where}: unknown device kind {kind}")
+
+
+def main():
+    if len(sys.argv) != 3:
+        fail("usage: schgen.py LEAF.leaf OUT.sch")
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    title, ports, devices = parse(source)
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{{title}}} 0 -160 0 0 0.6 0.6 {{}}",
+             f"T {{Generated by tools/schgen.py from {source.as_posix()}; edit that file, not this one.}} 0 -110 0 0 0.3 0.3 {{}}"]
+    for index, (name, direction) in enumerate(ports):
+        lines.append(f"C {{{PIN_SYMBOL[direction]}}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={name}}}")
+    columns = 3
+    for index, (where, name, kind, fields, reason) in enumerate(devices):
+        symbol, connections, attributes = device(where, name, kind, fields)
+        pins = symbol_pins(PDK / symbol)
+        x, y = 200 + (index % columns) * 700, (index // columns) * 220
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
+        for number, (pin, net) in enumerate(connections.items()):
+            if pin not in pins:
+                fail(f"{where}: {symbol} has no pin {pin}")
+            px, py = pins[pin]
+            lines.append(f"C {{lab_pin.sym}} {x + px:g} {y + py:g} 0 {1 if px > 0 else 0} {{name=l_{name}_{number} lab={net}}}")
+        if reason:
+            lines.append(f"T {{{reason}}} {x + 140} {y - 20} 0 0 0.25 0.25 {{}}")
+    target.write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
