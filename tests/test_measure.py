@@ -155,10 +155,13 @@ def test_held_jitter(tmp_path):
         if since < 600e-12 + EDGE:
             return 1.2 * (1 - (since - 600e-12) / EDGE)
         return 0.0
-    table = measure.read_table(write(tmp_path / "held.txt", {"v(ph0)": clock, "v(ref)": lambda time: square(time, 10e-9, 2e-9)},
-                                     edges[-1], step=5e-12))
+    def stage(time):
+        return 0.5 - clock(time - 200e-12) * 0.4
+    columns = {"v(ph0)": clock, "v(ref)": lambda time: square(time, 10e-9, 2e-9), "v(xdut.xcore.xvco.xring.outp0)": stage}
+    table = measure.read_table(write(tmp_path / "held.txt", columns, edges[-1], step=5e-12))
     figures = measure.run_held(table)
     assert figures["jitter_pp_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["ring_jitter_pp_ps"] == pytest.approx(10, abs=0.5)
     assert figures["freq_error_pct"] == pytest.approx(abs(1 / 1255e-12 - 800e6) / 800e6 * 100, abs=0.1)
 
 

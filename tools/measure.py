@@ -14,6 +14,7 @@ Any missing, short or garbled input raises MeasureError, and the command exits n
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -177,8 +178,9 @@ def run_held(table):
     frequencies = period_frequencies(clock, reference, start, min(time[-1], clock[-1]))
     periods = [later - earlier for earlier, later in zip(clock, clock[1:]) if earlier >= start]
     figures = {"freq_error_pct": worst_error_pct(frequencies), "jitter_pp_ps": (max(periods) - min(periods)) * 1e12}
-    if "v(ring)" in table or "ring" in table:
-        ring = [edge for edge in edges(table, "ring") if edge >= start]
+    stages = [name for name in table if re.search(r"\.outp\d+\)?$", name)]
+    if stages:
+        ring = [edge for edge in edges(table, stages[0]) if edge >= start]
         ring_periods = [later - earlier for earlier, later in zip(ring, ring[1:])]
         figures["ring_jitter_pp_ps"] = (max(ring_periods) - min(ring_periods)) * 1e12
     return figures
