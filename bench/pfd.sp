@@ -84,5 +84,13 @@ echo "lag_dn_ps = $&lag_dn_ps"
 echo "aligned_up_ps = $&aligned_up_ps"
 echo "aligned_dn_ps = $&aligned_dn_ps"
 echo "pulse_min_ps = $&aligned_min_ps"
+
+* net pump time: ref leading must give up, lagging dn, aligned neither
+let lead_net_ps = lead_up_ps - lead_dn_ps
+let lag_net_ps = lag_dn_ps - lag_up_ps
+let aligned_net_ps = abs(aligned_up_ps - aligned_dn_ps)
+echo "lead_net_ps = $&lead_net_ps"
+echo "lag_net_ps = $&lag_net_ps"
+echo "aligned_net_ps = $&aligned_net_ps"
 .endc
 .end

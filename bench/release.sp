@@ -6,14 +6,14 @@ Azolock lock from power-down release
 * every filter node at 0 V after a long power-down
 .ic v(xdut.xcore.fp)=0 v(xdut.xcore.fn)=0 v(xdut.xcore.xfilter.platep)=0 v(xdut.xcore.xfilter.platen)=0
 
-.save v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.fb) v(xdut.rst) v(xdut.init)
+.save v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.vcm) v(xdut.rst)
 
 .control
 set num_threads=1
 tran 5p 520n
 set wr_singlescale
 set wr_vecnames
-wrdata release.txt v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn)
+wrdata release.txt v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.vcm) v(xdut.rst)
 .endc
 
 .end

@@ -1,4 +1,7 @@
-Bias start-up from power-down release
+Bias and replica start-up from power-down release
+
+.include ../spice/vco.spice
+.include ../spice/ring.spice
 
 * supplies and power-down edge
 Vavdd avdd 0 {vdd}
@@ -54,13 +57,19 @@ xp16 pbias psource psink pload
 XMcopy copy nbias 0 0 sg13_lv_nmos w=2u l=1u
 Vcopy nsink copy 0
 
+* oscillator at the centre of its range, the replica's own load
+xvco avdd 0 pd vcm vcm vsw nbias pbias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vco
+vload load 0 {vdd}
+xload out0 ph0 load 0 sg13g2_buf_2
+cwire ph0 0 10f
+
 * gate loads on vcm and vsw
 XMvcm1 nsink vcm 0 0 sg13_lv_nmos w=4u l=1u
 XMvcm2 nsink vcm 0 0 sg13_lv_nmos w=4u l=1u
 XMvsw1 nsink vsw 0 0 sg13_lv_nmos w=4u l=1u
 XMvsw2 nsink vsw 0 0 sg13_lv_nmos w=4u l=1u
 
-.save v(pd) v(vcm) v(vsw) v(nbias) v(pbias) v(xbias.degen) v(xbias.start) i(Vcopy) i(Vavdd)
+.save v(xvco.xring.nbn) v(pd) v(vcm) v(vsw) v(nbias) v(pbias) v(xbias.degen) v(xbias.start) i(Vcopy) i(Vavdd)
 
 .control
 set num_threads=1
@@ -78,6 +87,9 @@ let vcmfinal = v(vcm)[last]
 let vswfinal = v(vsw)[last]
 let copyfinal = i(Vcopy)[last]
 
+let replica = v(xvco.xring.nbn)
+let replicafinal = mean(replica[n-400,n-1])
+let replicalast = 0
 let corelast = 0
 let vcmlast = 0
 let vswlast = 0
@@ -86,6 +98,9 @@ while index < n
   if time[index] > release
     if abs(core[index] - corefinal) > 0.02 * abs(corefinal)
       let corelast = time[index]
+    end
+    if abs(replica[index] - replicafinal) > 0.02 * abs(replicafinal)
+      let replicalast = time[index]
     end
     if abs(v(vcm)[index] - vcmfinal) > 0.01 * vcmfinal
       let vcmlast = time[index]
@@ -98,6 +113,7 @@ while index < n
 end
 
 let bias_ns = (corelast - release) * 1e9
+let replica_ns = (replicalast - release) * 1e9
 let vcm_ns = (vcmlast - release) * 1e9
 let vsw_ns = (vswlast - release) * 1e9
 let vcm_v = vcmfinal
@@ -107,12 +123,14 @@ let supply_ua = -mean(i(Vavdd)[n-200,n-1]) * 1e6
 let start_peak_v = vecmax(v(xbias.start))
 let start_final_v = v(xbias.start)[last]
 echo "bias_ns = $&bias_ns"
+echo "replica_ns = $&replica_ns"
+echo "replica_nbn_v = $&replicafinal"
 echo "vcm_ns = $&vcm_ns"
 echo "vsw_ns = $&vsw_ns"
 echo "vcm_v = $&vcm_v"
 echo "vsw_v = $&vsw_v"
 echo "nbias_ua = $&nbias_ua"
-echo "bias_supply_ua = $&supply_ua"
+echo "supply_ua = $&supply_ua"
 echo "start_peak_v = $&start_peak_v"
 echo "start_final_v = $&start_final_v"
 .endc

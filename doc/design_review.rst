@@ -59,7 +59,8 @@ First review
        18 ps against 15 ps.
      - serious
      - Ring supply sensitivity target of 100 MHz/V and a converter chain of at most 80 ps at ss.
-     - The held bench at every corner (period_jitter), which also prints the ring's own jitter at a stage output.
+     - The held bench at every corner (period_jitter), which also prints the ring's own jitter at a stage output,
+       and the supply bench, which prints the oscillator's sensitivity to avdd.
    * - R8
      - One 500 ns release run of a 650-transistor macro takes about 40 minutes, over the 30 minutes that CI aims at.
      - serious
@@ -71,23 +72,26 @@ First review
        current, so pctl rises to avdd and the ring never starts.
      - serious
      - The OTA's fp-side drain sinks ictl straight from the replica's PMOS diode.
-     - The tuning bench and release_lock.
+     - The tuning bench at every corner (tuning_low, tuning_high) and release_lock.
    * - R10
      - With the two OTA drain currents summed, ictl is the same for every fp minus fn, so Kvco is zero.
      - serious
      - ictl is the fp-side drain alone plus a floor sink of about 0.4 of one tail current.
-     - The tuning bench sweep, whose frequency must rise monotonically with fp minus fn (tuning_low, tuning_high).
+     - The tuning bench sweep, whose frequency must rise at every step of fp minus fn (the project's row
+       tuning_monotonic), and tuning_low and tuning_high.
    * - R11
      - An AND of up and dn into the low-active RESET_B of sg13g2_dfrbp_1 holds both flops cleared, so the pump never
        switches.
      - serious
      - RESET_B is NOR(AND(up, dn) through a delay, rst).
-     - The PFD testbench with ref leading, lagging and aligned with fb, and release_lock.
+     - The pfd bench with ref leading, lagging and aligned with fb, judged by the project's rows pfd_lead, pfd_lag
+       and pfd_aligned at every corner, and release_lock.
    * - R12
      - Six stages each taken as inverting, wired straight with one crossing, put ph1 210 degrees after ph0.
      - serious
      - outp follows inp in each stage, the stages are wired straight and the ring closes crossed.
-     - The phase bench checks the order of ph0 to ph11 as well as their spacing (phase_spacing).
+     - The phase bench checks the order of ph0 to ph11 (the project's row phase_order) as well as their spacing
+       (phase_spacing).
 
 Second review
 -------------

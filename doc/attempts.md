@@ -1,0 +1,29 @@
+# Attempts on unmet rows
+
+A row that is still missed stays in the open list with its best figure. Each attempt below names the change, the run
+that measured it and the figure. All figures are from the schematic with estimated wire loads.
+
+## held_lock and period_jitter
+
+| Attempt | Change | Run | held.freq_error_pct | held.jitter_pp_ps |
+|---|---|---|---|---|
+| 1 | first cut of every block | `signoff sim signoff/azolock.toml held --corner typ_1p20V_25C` | 0.805 | 26.3 |
+
+In attempt 1 the reference-period frequency followed the 20 MHz ripple by plus and minus 0.7%. A 30 mV step on avdd
+moved the whole oscillator by about 370 MHz/V, while the ring alone with an ideal control current moved about 114 MHz/V,
+so most of the sensitivity was in the control current from the OTA and the bias block.
+
+## phase_spacing_mismatch
+
+| Attempt | Change | Run | worst phase.error_deg |
+|---|---|---|---|
+| 1 | first cut of stage and converter | `signoff sim` of the phase bench, 24 samples at the slow and fast corners | 4.5 to 12.7 |
+| 2 | one shared 4/0.13 PMOS pair for both pins with NMOS diode loads | scratch ring runs at typical | not kept: chain 392 ps and 958 MHz at 58 uA |
+| 3 | 4/0.2 converter pair, 2/0.6 mirror, 2/0.3 first inverter | scratch ring runs at typical | not kept: ring fell to 498 MHz at 58 uA |
+| 4 | 1.2/0.6 stage diode load with a larger mirror and inverter | 6 mismatch samples at typical | 4.4 to 8.4, and 1224 MHz at 96 uA, under the range |
+
+A diagnosis run over 9 samples at typical split the error between the ring (2.2 to 7.4 degrees at the stage crossings)
+and the converters (chain delays 13 to 31 ps apart within one sample). The ring's differential slew at the crossing is
+about 2.5 mV/ps, so every millivolt of offset costs about 0.12 degree, and a larger input device puts its capacitance on
+the ring node and slows it. None of attempts 2 to 4 was kept, so the product still holds the first cut. The next step is
+a converter with both low input capacitance and low offset, paid for by more ring current.
