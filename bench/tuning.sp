@@ -44,10 +44,10 @@ let monotonic = 1
 foreach control -0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6
   alterparam control = $control
   reset
-  tran 20p 100n
+  tran 20p 160n
   meas tran first when v(ph0)=level rise=8
-  meas tran last when v(ph0)=level rise=20
-  let frequency = 12 / (last - first) / 1e6
+  meas tran last when v(ph0)=level rise=18
+  let frequency = 10 / (last - first) / 1e6
   echo "sweep_mhz = $&frequency at $control V"
   if frequency <= previous
     let monotonic = 0
@@ -60,18 +60,18 @@ echo "monotonic = $&monotonic"
 alterparam forced = 1
 alterparam forcehigh = 0
 reset
-tran 20p 100n
+tran 20p 160n
 meas tran first when v(ph0)=level rise=8
-meas tran last when v(ph0)=level rise=20
-let fmin = 12 / (last - first) / 1e6
+meas tran last when v(ph0)=level rise=18
+let fmin = 10 / (last - first) / 1e6
 echo "fmin_mhz = $&fmin"
 
 alterparam forcehigh = 1
 reset
-tran 20p 100n
+tran 20p 160n
 meas tran first when v(ph0)=level rise=8
-meas tran last when v(ph0)=level rise=20
-let fmax = 12 / (last - first) / 1e6
+meas tran last when v(ph0)=level rise=18
+let fmax = 10 / (last - first) / 1e6
 echo "fmax_mhz = $&fmax"
 .endc
 

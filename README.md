@@ -48,7 +48,7 @@ which CI prints before each run.
 | chargepump | Differential pump, 25 uA, cascoded sinks trimmed by cmctl, off branches steered to a dummy node | about 130 uA |
 | filter | fp, R/2, C1, R/2, fn with C2 from each side to avss (6 kohm, 20 pF, 2 pF); a follower-leg vcm buffer on during init only; force switches | buffer 150 uA during init |
 | cmfb | Two degenerated gate-sensing pairs against vcm, driving the pump's sink trim | 25 uA |
-| ota | Degenerated NMOS pair with split tails and a cascoded fp-side output that sinks ictl from the replica diode, plus a 16 uA floor | about 110 uA |
+| ota | Degenerated NMOS pair with split tails whose fp-side drain sinks ictl from the replica diode, plus a 16 uA floor | about 96 uA |
 | replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 50 uA |
 | stage | PMOS pair, long PMOS tail on pctl, symmetric loads (diode NFET beside an NFET source on nbn) | about 80 uA each |
 | converter | Two PMOS comparators with swapped inputs and NMOS mirror loads, each with two inverters | about 130 uA each |

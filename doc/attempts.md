@@ -8,10 +8,17 @@ that measured it and the figure. All figures are from the schematic with estimat
 | Attempt | Change | Run | held.freq_error_pct | held.jitter_pp_ps |
 |---|---|---|---|---|
 | 1 | first cut of every block | `signoff sim signoff/azolock.toml held --corner typ_1p20V_25C` | 0.805 | 26.3 |
+| 2 | cascoded OTA output, self-cascoded floor sink, cascoded bias feeds (not kept) | the same | 0.833 | 27.8 |
 
 In attempt 1 the reference-period frequency followed the 20 MHz ripple by plus and minus 0.7%. A 30 mV step on avdd
 moved the whole oscillator by about 370 MHz/V, while the ring alone with an ideal control current moved about 114 MHz/V,
 so most of the sensitivity was in the control current from the OTA and the bias block.
+
+Attempt 2 halved the oscillator's static sensitivity at typical (supply bench: 145 MHz/V, with the control current moving
+0.31% for a 30 mV step), yet the held run did not improve. The ripple therefore reaches the frequency by a path that a
+static step does not show, and the ring's own jitter at a stage output (27.4 ps) carries nearly all of it. That path is
+not found yet. Attempt 2 was taken back, because its cascoded bias feeds delayed vcm past init and broke the
+pre-charge at typical, so the product holds the first cut.
 
 ## phase_spacing_mismatch
 
