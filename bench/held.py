@@ -84,10 +84,10 @@ cwire ph0 0 10f
 .save v(ph0) v(vcm)
 .control
 set num_threads=1
-tran 20p 50n
+tran 20p 90n
 meas tran first when v(ph0)=ringlevel rise=10
 meas tran last when v(ph0)=ringlevel rise=30
-meas tran vcmlevel avg v(vcm) from=30n to=50n
+meas tran vcmlevel avg v(vcm) from=60n to=90n
 let frequency = 20 / (last - first) / 1e6
 echo "frequency = $&frequency"
 echo "vcm = $&vcmlevel"

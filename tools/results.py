@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Results table for the README
 
-Usage: results.py VALUES.csv LIMITS.toml RUN [README.md]
+Usage: results.py VALUES.csv CONFIG.toml RUN [README.md]
 
-Reads the values that a signoff run left in spec/values.csv and the rows of the limits file, and prints a Markdown
+Reads the values that a signoff run left in spec/values.csv and the rows of the configuration and the file it
+includes, and prints a Markdown
 table with the worst figure of each row and where it came from. With README.md, the table replaces the part between
 the results markers in that file.
 """
@@ -28,10 +29,17 @@ def worst(row, values):
     return min(values, key=lambda item: item[0])
 
 
-def table(values_path, limits_path, run):
-    rows = tomllib.loads(Path(limits_path).read_text()).get("spec", [])
+def spec_rows(config_path):
+    """The [[spec]] rows of a configuration, those of its included file first."""
+    config = tomllib.loads(Path(config_path).read_text())
+    included = tomllib.loads(Path(config["include"]).read_text()).get("spec", []) if "include" in config else []
+    return included + config.get("spec", [])
+
+
+def table(values_path, config_path, run):
+    rows = spec_rows(config_path)
     if not rows:
-        fail(f"{limits_path} has no [[spec]] rows")
+        fail(f"{config_path} has no [[spec]] rows")
     found = {}
     with open(values_path) as stream:
         for record in csv.DictReader(stream):
@@ -56,7 +64,7 @@ def table(values_path, limits_path, run):
 
 def main():
     if len(sys.argv) not in (4, 5):
-        fail("usage: results.py VALUES.csv LIMITS.toml RUN [README.md]")
+        fail("usage: results.py VALUES.csv CONFIG.toml RUN [README.md]")
     text = table(*sys.argv[1:4])
     if len(sys.argv) == 4:
         print(text)
