@@ -57,7 +57,8 @@ are judged again after extraction. The table is written by `tools/results.py` fr
 The held bench has no row in the table, because its run at the slow corner stopped in the open-loop search: the
 search window was too short for the slow corner's 572 MHz at fp = fn. The window was lengthened after that run. The held
 figures that the same run printed are 0.805% and 26.3 ps at typical (24.0 ps at a ring stage output), and 1.75% and
-33.0 ps at the fast corner. The release runs at the other corners, which serve the model comparison, gave 66.8% at the
+33.0 ps at the fast corner. With the longer window, `signoff sim signoff/azolock.toml held --corner slow_1p08V_0C` gave
+3.54% and 140.7 ps at the slow corner (139.9 ps at a ring stage output), with 1.17 mA of supply current. The release runs at the other corners, which serve the model comparison, gave 66.8% at the
 slow corner (the filter is not pre-charged there) and 1.2% at the fast corner. `doc/release_typ.png` shows the
 reference-period frequency of the typical release run.
 
