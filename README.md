@@ -54,7 +54,7 @@ are judged again after extraction. The table is written by `tools/results.py` fr
 | phase_order | phase.order_ok | at least 1 flag | 1 | typ_1p20V_25C, 3 runs | schematic | .ci/run, 2026-12-23 |
 <!-- end of results -->
 
-The held bench has no row in the table, because its run at the slow corner stopped in the open-loop search: the
+The held_lock and period_jitter rows show no figure, because the held run at the slow corner stopped in the open-loop search: the
 search window was too short for the slow corner's 572 MHz at fp = fn. The window was lengthened after that run. The held
 figures that the same run printed are 0.805% and 26.3 ps at typical (24.0 ps at a ring stage output), and 1.75% and
 33.0 ps at the fast corner. With the longer window, `signoff sim signoff/azolock.toml held --corner slow_1p08V_0C` gave
