@@ -10,6 +10,7 @@ the results markers in that file.
 """
 
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -23,10 +24,10 @@ def fail(message):
 
 
 def worst(row, values):
-    """The value furthest on the wrong side of the row's bound, with its corner."""
-    if "max" in row:
-        return max(values, key=lambda item: item[0])
-    return min(values, key=lambda item: item[0])
+    """The value with the least margin to the row's nearer bound, with its corner."""
+    def margin(item):
+        return min(row["max"] - item[0] if "max" in row else math.inf, item[0] - row["min"] if "min" in row else math.inf)
+    return min(values, key=margin)
 
 
 def spec_rows(config_path):
