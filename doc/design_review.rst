@@ -121,3 +121,76 @@ Second review
      - The release run measures ph0's phase at rst release, and the model starts its ring from that phase. The
        window and limit of model_agreement stay as they are.
      - Not built yet. The rule stands in the model's open item, and model_agreement will cover it.
+
+Corner-closing review
+---------------------
+
+The revision that closes the corners, draws the core and adds the model and test mode was read by one reviewer who
+had no part in it, with the specification, the plan and the locked limits in hand. The reviewer worked the cases by
+hand against the kit's mismatch coefficients (3.9 mV um for sg13g2_lv_nmos and 2.2 mV um for sg13g2_lv_pmos) and
+against a supply-ripple run of the oscillator alone at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At 370 MHz/V the oscillator moves 0.69% for 15 mV at typical, and the loop's response to a 20 MHz square
+       raises the worst reference period to 0.93%. The period step is 17 ps before the converters. Three ripple
+       paths of mixed sign (27, 36 and 32 ps alone) mean that cutting one can make the sum worse.
+     - serious
+     - A static budget of 80 MHz/V for the ring and 40 MHz/V from bias to ictl, reached through output resistance
+       and a replica loop without overshoot. Each path is cut on its own, and bias-line capacitors stay small.
+     - The supply bench at every corner, the ripple design bench per block at typical, and held_lock and
+       period_jitter at every corner.
+   * - R14
+     - With a floor of 0.4 of a tail the top is 1.71 times the centre, about 926 MHz at slow once the ring is centred
+       at 800 MHz and drawn, under tuning_high.
+     - serious
+     - A floor of about 0.15 of a tail, so the top is 1.87 times the centre. The forced top stays at least 1400 MHz
+       at typical.
+     - tuning_high at every corner and the project's forced-top row at typical.
+   * - R15
+     - A tuning table in 0.15 V steps errs by about 20 MHz where the degenerated pair bends, and a table from another
+       ring than the release run's differs by up to 41 MHz in the agreement window.
+     - serious
+     - A DC sweep of ictl against fp minus fn with a few hundred points plus a few ring runs. Once drawn, the ring's
+       layout key makes every bench use the same extracted core.
+     - model_agreement at every corner (with the model).
+   * - R16
+     - The model runs from its static table when rst falls. A bias line still 2% off is 16 MHz at the ring, and a
+       large capacitor on vsw or pctl leaves it unsettled or adds a lagging pole.
+     - serious
+     - Every line that sets the ring's frequency is within 1% before rst falls. Every RC on a bias line stays above
+       12 MHz, and pctl's pole is in the model.
+     - The startup bench's settling times and the project's row on the ring's frequency at the end of init, at
+       every corner, and model_agreement.
+   * - R17
+     - Three 2.4 um2 gates on each ring node raise it from 25 to about 92 fF, and the ring and replica then need
+       about 1.75 mA, 3.45 mA in all against 3 mA.
+     - serious
+     - One differential comparator per converter, so each ring node drives two gates, with 2.0 mA for the ring,
+       replica and converters. If both rows cannot hold after three recorded attempts, the miss is recorded.
+     - phase_spacing_mismatch and supply_current.
+   * - R18
+     - With a whole reference period of sampling delay the loop's margin is 39 to 46 degrees.
+     - minor
+     - The sampling is modelled as half a reference period, the usual approximation.
+     - loop_phase_margin at every corner (with the model).
+   * - R19
+     - At ss, 1.08 V, 0 C the lock point is near +0.13 V of fp minus fn, where the OTA's fn-side tail sits 15 mV
+       above its Vdsat.
+     - minor
+     - Headroom is checked at each corner's lock point as well as at balance, and the tails are sized for it.
+     - The headroom bench at every corner and crossing.
+   * - R20
+     - Mirrored rows make two hops cross the pctl and nbn spine, about 1 fF more on a 25 fF node, 1.2 degrees of
+       systematic error.
+     - minor
+     - Every hop with the same length, layers and crossings, with dummy crossings on the in-row hops.
+     - phase_spacing and core_phase_spacing on the extracted core (with the drawn core).
