@@ -52,20 +52,11 @@ demo: netlists
 	$(PYTHON) tools/measure.py trace build/signoff/azolock.sim.release/spec/release/typ_1p20V_25C/release.txt build/release_typ.csv
 	$(PYTHON) tools/plot_release.py build/release_typ.csv doc/release_typ.png
 
-# each block's shortest bench at every crossing, outside CI; one run folder per bench
-CROSSING_CORNERS := ss_1p32V_0C ff_1p08V_100C ff_wcs_1p32V_100C ss_bcs_1p08V_0C
+# each block's shortest bench at every crossing, outside CI
+CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_100C,ff_wcs_1p32V_100C,ss_bcs_1p08V_0C
 CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd divider sequencer
 
 .PHONY: crossings
-crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
-	@cat $^ | grep -E '^(row |run failed|[a-z]+ [a-z0-9_]+: )' > build/crossings/summary.txt || true
-	@echo "crossings: results in build/crossings/summary.txt"
-
-build/crossings/%.log: netlists
+crossings: netlists
 	@mkdir -p build/crossings
-	@rm -f $@.partial
-	@for corner in $(CROSSING_CORNERS); do \
-	    echo "crossings: $* at $$corner"; \
-	    signoff sim bench/crossings.toml $* --corner $$corner >> $@.partial 2>&1 || echo "run failed: $* at $$corner" >> $@.partial; \
-	done
-	@mv $@.partial $@
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) 2>&1 | tee build/crossings/run.log
