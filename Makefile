@@ -59,4 +59,5 @@ CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd divider
 .PHONY: crossings
 crossings: netlists
 	@mkdir -p build/crossings
-	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) 2>&1 | tee build/crossings/run.log
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) > build/crossings/run.log 2>&1; \
+	    status=$$?; cat build/crossings/run.log; exit $$status
