@@ -4,9 +4,10 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := $(sort $(basename $(notdir $(wildcard leaf/*.leaf))))
-LEAVES := $(filter-out example,$(LEAVES))
-SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+# drawn schematics are their own source; a leaf with a description left in leaf/ is still generated
+GENERATED := $(filter-out example,$(basename $(notdir $(wildcard leaf/*.leaf))))
+LEAVES := $(sort $(basename $(notdir $(wildcard xschem/*.sch))) $(GENERATED))
+SCHEMATICS := $(GENERATED:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists schematics clean
@@ -16,8 +17,8 @@ all: netlists
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
-# generate each schematic from its leaf description
-xschem/%.sch: leaf/%.leaf tools/schgen.py
+# generate the remaining schematics from their leaf descriptions
+$(SCHEMATICS): xschem/%.sch: leaf/%.leaf tools/schgen.py
 	$(PYTHON) tools/schgen.py $< $@
 
 # netlist with the kit's xschemrc; undo in memory so parallel runs don't collide
