@@ -4,22 +4,13 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-# drawn schematics are their own source; a leaf with a description left in leaf/ is still generated
-GENERATED := $(filter-out example,$(basename $(notdir $(wildcard leaf/*.leaf))))
-LEAVES := $(sort $(basename $(notdir $(wildcard xschem/*.sch))) $(GENERATED))
-SCHEMATICS := $(GENERATED:%=xschem/%.sch)
+LEAVES := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean
-.PRECIOUS: xschem/%.sch
+.PHONY: all netlists clean
 all: netlists
 
-schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
-
-# generate the remaining schematics from their leaf descriptions
-$(SCHEMATICS): xschem/%.sch: leaf/%.leaf tools/schgen.py
-	$(PYTHON) tools/schgen.py $< $@
 
 # netlist with the kit's xschemrc; undo in memory so parallel runs don't collide
 build/xschem/%.spice: xschem/%.sch
