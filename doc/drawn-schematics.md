@@ -4,8 +4,8 @@ Each leaf cell's xschem schematic `xschem/NAME.sch` is its own source. It is dra
 between the devices, avdd (or dvdd) at the top and avss (or dvss) at the bottom, signal flow from left to right, matched
 devices placed as mirror images, inputs on the left and outputs on the right. Every device carries the reason for its
 size as a text beside it. Net labels are used for the supplies, for bias and reference lines that run to several
-devices (nbias, pbias, pcore, ncore, mirror, vcm, vsw) and for static control lines (pd, pdb, enable, up, dn and the
-force inputs). The standard cells take their supplies from their VDD and VSS attributes, so dvdd and dvss appear only as
+devices (for example nbias, pcore, ncore, mirror and vcm) and for control lines (pd, pdb, enable, the pump's up and dn
+pairs and the force inputs). The standard cells take their supplies from their VDD and VSS attributes, so dvdd and dvss appear only as
 ports in the logic cells. Wide cells are drawn in bands (bias has its share and level string below the core, converter
 has one comparator above the other), each band with its own rails.
 
