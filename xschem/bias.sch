@@ -383,3 +383,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 570 0 0 {name=Mlevelcas l=0.5u w=12u ng=1 m=
 C {sg13g2_pr/rppd.sym} 1020 680 0 0 {name=Rtop w=0.5u l=19u model=rppd body=avss spiceprefix=X b=0 m=1 value=9.90k}
 C {sg13g2_pr/rppd.sym} 1020 800 0 0 {name=Rbottom w=0.5u l=96u model=rppd body=avss spiceprefix=X b=0 m=1 value=49.5k}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 800 0 0 {name=Mlevelclamp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 680 -380 0 0 {name=w1 lab=start}
+C {lab_wire.sym} 1120 -440 0 0 {name=w2 lab=loadsource}
+C {lab_wire.sym} 1700 -110 0 0 {name=w3 lab=widedrain}
+C {lab_wire.sym} 1620 40 0 0 {name=w4 lab=degen}
+C {lab_wire.sym} 2180 -240 0 0 {name=w5 lab=ncascdiode}
+C {lab_wire.sym} 2700 -440 0 0 {name=w6 lab=nfeedsource}
+C {lab_wire.sym} 3120 -100 0 0 {name=w7 lab=pfeedsource}
+C {lab_wire.sym} 140 600 0 0 {name=w8 lab=sharegate}
+C {lab_wire.sym} 760 450 0 0 {name=w9 lab=sharedrain}
+C {lab_wire.sym} 560 740 0 0 {name=w10 lab=sharetop}
+C {lab_wire.sym} 1080 510 0 0 {name=w11 lab=levelsource}

@@ -235,3 +235,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 40 0 1 {name=mnupn l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 40 0 0 {name=mnupdummyn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -380 0 0 {name=mpdummy l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=rdummy w=0.5u l=115u model=rppd body=avss spiceprefix=X b=0 m=1 value=59.2k}
+C {lab_wire.sym} 300 -300 0 0 {name=w1 lab=sourcep}
+C {lab_wire.sym} 860 -300 0 0 {name=w2 lab=sourcen}
+C {lab_wire.sym} 320 125 0 0 {name=w3 lab=sinkp}
+C {lab_wire.sym} 880 125 0 0 {name=w4 lab=sinkn}
+C {lab_wire.sym} 260 240 0 0 {name=w5 lab=footp}
+C {lab_wire.sym} 960 240 0 0 {name=w6 lab=footn}
+C {lab_wire.sym} 520 -100 0 0 {name=w7 lab=dummy}
+C {lab_wire.sym} 400 775 0 0 {name=w8 lab=nfoot}

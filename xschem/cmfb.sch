@@ -131,3 +131,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -240 0 1 {name=mpsense l=1u w=6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -240 0 0 {name=mpcopy l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 100 0 0 {name=mncmctl l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 1 {name=mnpowerdown l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 220 -80 0 0 {name=w1 lab=sense}
+C {lab_wire.sym} 500 -110 0 0 {name=w2 lab=reference}
+C {lab_wire.sym} 200 120 0 0 {name=w3 lab=tailp}
+C {lab_wire.sym} 272 120 0 1 {name=w4 lab=tailpref}
+C {lab_wire.sym} 840 120 0 0 {name=w5 lab=tailn}
+C {lab_wire.sym} 912 120 0 1 {name=w6 lab=tailnref}

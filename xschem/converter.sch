@@ -172,3 +172,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=minvn1p l=0.13u w=0.4u ng=1 m=1
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=minvn1n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 360 0 0 {name=minvn2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 500 0 0 {name=minvn2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 260 -220 0 0 {name=w1 lab=tailp}
+C {lab_wire.sym} 380 -20 0 0 {name=w2 lab=mirp}
+C {lab_wire.sym} 540 -100 0 0 {name=w3 lab=outp}
+C {lab_wire.sym} 900 -130 0 0 {name=w4 lab=bufp}
+C {lab_wire.sym} 260 340 0 0 {name=w5 lab=tailn}
+C {lab_wire.sym} 380 540 0 0 {name=w6 lab=mirn}
+C {lab_wire.sym} 540 460 0 0 {name=w7 lab=outn}
+C {lab_wire.sym} 900 430 0 0 {name=w8 lab=bufn}

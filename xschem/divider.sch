@@ -52,3 +52,7 @@ C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 0 0 0 {name=Xstage2 VDD=dvdd VSS=dvss
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1000 0 0 0 {name=Xstage3 VDD=dvdd VSS=dvss prefix=sg13g2_}
 C {lab_pin.sym} 290 -20 0 1 {name=l1 lab=half1}
 C {lab_pin.sym} 690 -20 0 1 {name=l2 lab=half2}
+C {lab_wire.sym} 160 100 0 0 {name=w1 lab=resetb}
+C {lab_wire.sym} 240 -80 0 0 {name=w2 lab=half1b}
+C {lab_wire.sym} 640 -80 0 0 {name=w3 lab=half2b}
+C {lab_wire.sym} 1040 -80 0 0 {name=w4 lab=half3b}

@@ -219,3 +219,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=mpforcehigh l=0.13u w=4u ng=1
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 150 0 1 {name=mnforcehigh l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -200 0 1 {name=mpforcelow l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=mnforcelow l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 1600 0 0 0 {name=w1 lab=platep}
+C {lab_wire.sym} 2000 0 0 0 {name=w2 lab=platen}
+C {lab_wire.sym} 300 260 0 0 {name=w3 lab=tail}
+C {lab_wire.sym} 580 430 0 0 {name=w4 lab=foot}
+C {lab_wire.sym} 580 40 0 0 {name=w5 lab=vcmdrain}
+C {lab_wire.sym} 970 -200 0 0 {name=w6 lab=force_hib}
+C {lab_wire.sym} 2750 -200 0 1 {name=w7 lab=force_lob}

@@ -96,3 +96,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=mnpairp l=0.5u w=40u ng=8 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 1 {name=mnpairn l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 1 {name=mpload l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=mnfloor l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} -190 280 0 0 {name=w1 lab=pdb}
+C {lab_wire.sym} 460 120 0 0 {name=w2 lab=sourcep}
+C {lab_wire.sym} 552 120 0 1 {name=w3 lab=sourcen}
+C {lab_wire.sym} 680 -60 0 0 {name=w4 lab=drainn}

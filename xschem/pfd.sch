@@ -49,3 +49,5 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -20 0 0 0 {name=Xtie VDD=dvdd VSS=dvss pref
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 -140 0 0 {name=Xrefflop VDD=dvdd VSS=dvss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 140 2 1 {name=Xfbflop VDD=dvdd VSS=dvss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 400 0 0 1 {name=Xclear VDD=dvdd VSS=dvss prefix=sg13g2_}
+C {lab_wire.sym} 90 0 0 0 {name=w1 lab=high}
+C {lab_wire.sym} 300 0 0 0 {name=w2 lab=clearb}

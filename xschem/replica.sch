@@ -141,3 +141,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=mpdinvp l=0.13u w=0.3u ng=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 -190 0 0 {name=mpdinvn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -300 0 0 {name=mpctloff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 1 {name=mnbnoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} -200 -245 0 0 {name=w1 lab=pdb}
+C {lab_wire.sym} 300 -170 0 0 {name=w2 lab=tail}
+C {lab_wire.sym} 320 10 0 0 {name=w3 lab=replica}
+C {lab_wire.sym} 920 -300 0 0 {name=w4 lab=mirror}
+C {lab_wire.sym} 860 170 0 0 {name=w5 lab=amptail}

@@ -125,3 +125,14 @@ C {sg13g2_stdcells/sg13g2_and2_1.sym} 2440 240 0 0 {name=Xinit VDD=dvdd VSS=dvss
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2440 380 0 0 {name=Xinitb VDD=dvdd VSS=dvss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 2420 100 0 0 {name=Xrst VDD=dvdd VSS=dvss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 2420 -20 0 0 {name=Xrstb VDD=dvdd VSS=dvss prefix=sg13g2_}
+C {lab_wire.sym} -60 100 0 0 {name=w1 lab=pdb}
+C {lab_wire.sym} 142 0 0 1 {name=w2 lab=high}
+C {lab_wire.sym} 432 0 0 1 {name=w3 lab=sync1}
+C {lab_wire.sym} 692 0 0 1 {name=w4 lab=armed}
+C {lab_wire.sym} 952 0 0 1 {name=w5 lab=hold1}
+C {lab_wire.sym} 1212 0 0 1 {name=w6 lab=hold2}
+C {lab_wire.sym} 1472 0 0 1 {name=w7 lab=hold3}
+C {lab_wire.sym} 1732 0 0 1 {name=w8 lab=hold4}
+C {lab_wire.sym} 1992 0 0 1 {name=w9 lab=hold5}
+C {lab_wire.sym} 2300 -20 0 0 {name=w10 lab=done}
+C {lab_wire.sym} 2300 0 0 0 {name=w11 lab=doneb}

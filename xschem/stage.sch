@@ -72,3 +72,4 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 180 150 0 1 {name=mdiodep l=0.3u w=0.6u ng=2 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 150 0 1 {name=msourcep l=0.3u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 150 0 0 {name=mdioden l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 150 0 0 {name=msourcen l=0.3u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} -60 -140 0 0 {name=w1 lab=tail}

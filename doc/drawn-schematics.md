@@ -9,6 +9,10 @@ pairs and the force inputs). The standard cells take their supplies from their V
 ports in the logic cells. Wide cells are drawn in bands (bias has its share and level string below the core, converter
 has one comparator above the other), each band with its own rails.
 
+Every connected internal net carries a wire label with its name, so the netlists keep the net names that benches
+and notes refer to (for example `xfilter.platep`). The unused Q_N outputs of the sequencer's flops are left open and
+get names from xschem.
+
 To change a size, you edit the device's `w`, `l` or `ng` attribute in xschem (or in the `.sch` text) and run
 `make netlists`, which writes `build/xschem/NAME.spice` for every schematic in `xschem/`. Nothing generates a
 schematic any more.
@@ -46,7 +50,8 @@ netgen -batch lvs "old/pfd.cir pfd" "new/pfd.cir pfd" \
 
 Here REPO is your clone after `make netlists`. netgen checks the device sizes as properties, so a changed `w` or `l`
 fails the comparison. It matches ports by name, while the macro's SPICE levels instantiate the leaves by position, so
-the `.subckt` line of each pair was also compared. Each drawing was then rendered to PNG (xschem `print svg` in batch
+the `.subckt` line of each pair was also compared. Apart from line order, the drawn netlists are identical to the
+generated ones except for the capacitor size format and the sequencer's open Q_N nets. Each drawing was then rendered to PNG (xschem `print svg` in batch
 mode, converted with rsvg-convert) and inspected for overlapping devices or texts, loose wire ends and wires across
 devices.
 
