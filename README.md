@@ -90,7 +90,8 @@ kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages come from `requireme
 |---|---|
 | `make deps demo` | Runs the main job: the whole loop as transistors from power-down release at the typical corner, and plots its reference-period frequency to `doc/release_typ.png`. |
 | `make deps test` | Netlists every schematic, runs the unit tests, prints the open items, and runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls this. |
-| `make netlists` | Generates each leaf's xschem schematic from `leaf/` and netlists it into `build/xschem/`. |
+| `make netlists` | Netlists each leaf's drawn xschem schematic into `build/xschem/`. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI (`bench/crossings.toml`). |
 
 `signoff` is a tool the project needs; it is installed on the machine and is never edited here. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`,
@@ -145,11 +146,10 @@ four planted faults). The failures met on the way are in `doc/failures/`, the at
 
 | Path | Contents |
 |---|---|
-| `leaf/` | One description per leaf cell, from which `tools/schgen.py` writes the xschem schematic |
-| `xschem/` | The leaf schematics (generated, committed) |
+| `xschem/` | The leaf schematics, drawn by hand; `doc/drawn-schematics.md` has how each was checked against the description it replaced |
 | `spice/` | The hand-written levels above the leaves: `ring`, `vco`, `core` and `azolock` |
 | `bench/` | ngspice testbenches, one per signoff bench, and the macro fixture that the whole-loop benches share |
-| `tools/` | The schematic generator, clock measurements, the release plot, the results table and the bench run times |
-| `tests/` | Unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `tools/` | Clock measurements, the release plot, the results table and the bench run times |
+| `tests/` | Unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The signoff configuration, the locked limits and the open list |
 | `doc/` | Design review, design notes and the failures met on the way |
