@@ -12,8 +12,8 @@ rvsw vswsource vsw 10k
 
 * copy of the replica cell with the loop opened between the amplifier and the replica load gate
 .subckt replicaopen avdd avss pctl vsw nbias nbn nbnload
-xmdiode pctl pctl avdd avdd sg13_lv_pmos w=12.25u l=1u ng=7
-xmtail tail pctl avdd avdd sg13_lv_pmos w=8.75u l=1u ng=5
+xmdiode pctl pctl avdd avdd sg13_lv_pmos w=17.5u l=1u ng=10
+xmtail tail pctl avdd avdd sg13_lv_pmos w=12.25u l=1u ng=7
 xmon replica avss tail tail sg13_lv_pmos w=2u l=0.13u ng=1
 xmoff avss vsw tail tail sg13_lv_pmos w=2u l=0.13u ng=1
 xmdiodeload replica replica avss avss sg13_lv_nmos w=0.3u l=0.3u ng=1

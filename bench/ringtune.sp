@@ -55,7 +55,7 @@ cwire11 ph11 0 10f
 set num_threads=1
 
 * sweep the control current
-foreach microamps 10 16 26 36 46 56 66 76 86 96 110
+foreach microamps 7 30 56 80 105 140
   let current = $microamps * 1e-6
   alterparam ictl = $&current
   reset
@@ -69,7 +69,7 @@ foreach microamps 10 16 26 36 46 56 66 76 86 96 110
   if tfirst > 0 and tlast > tfirst
     let freq = 4 / (tlast - tfirst) / 1e6
   end
-  echo "ictl $microamps uA gives $&freq MHz"
+  echo "freq_mhz_at_ua$microamps = $&freq"
 end
 
 * step avdd by 30 mV at 40 ns
