@@ -51,7 +51,7 @@ cwirecheck nbncheck avss 20f
 set num_threads=1
 set worst = 1000
 set failed = 0
-foreach current 16u 56u 96u
+foreach current 16u 56u 105u
   alterparam ictl = $current
   reset
   op
