@@ -34,3 +34,32 @@ and the converters (chain delays 13 to 31 ps apart within one sample). The ring'
 about 2.5 mV/ps, so every millivolt of offset costs about 0.12 degree, and a larger input device puts its capacitance on
 the ring node and slows it. None of attempts 2 to 4 was kept, so the product still holds the first cut. The next step is
 a converter with both low input capacitance and low offset, paid for by more ring current.
+
+Attempts 5 to 7 followed the sizing budget in `doc/ring-sizing.md`, which splits 1.9 ps of spacing deviation between the
+stage and two converter delays. Each figure is the standard deviation of a delay over 20 mismatched instances in a
+scratch deck at typical, except the last row, which is the phase bench's own mismatch run.
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 5 | stage source loads and converter mirrors at 2/0.6, four times the area | scratch deck, 20 instances | stage 3.6 ps, ph(k) 6.6 ps, ph(k+6) 8.4 ps; with the ring tails raised to keep 800 MHz, the ring stops at slow |
+| 6 | one differential comparator per converter, in three forms (cross-coupled loads, side mirrors against half-tail sources, a symmetric OTA) | scratch ring runs at typical | chain 448 ps with 11 to 12 ps of spread; 36 to 56 ps of spread; no clean edge |
+| 7 | ring tails widened from 10 to 14 fingers (kept, for the slow corner's headroom and supply sensitivity), every other device as in the first cut | `signoff sim signoff/azolock.toml phase --corner typ_1p20V_25C --samples 30` | 2.35 to 11.52 degrees, sigma 2.38 |
+
+The measured shares put the stage's source loads (6.2 ps) and the converter's NMOS mirrors (about 6 ps) first. Closing
+the row by area would take about 60 times the area in each, far past the 2.0 mA that the ring, replica and converters
+may take, so the row needs another circuit: a stage whose crossing depends less on its source loads, a converter whose
+trip point does not rest on an NMOS mirror, or a larger ring swing.
+
+## Ring supply sensitivity
+
+The ring with its replica loop, fed by an ideal control current, must move at most 80 MHz/V for a 30 mV avdd step
+(`bench/ringsupply.sp`).
+
+| Attempt | Change | Run | typ | slow | fast |
+|---|---|---|---|---|---|
+| 1 | first cut | `signoff sim signoff/azolock.toml ringsupply` at each corner | 114 MHz/V | -101 MHz/V | not run |
+| 2 | ring tails widened from 10 to 14 fingers, lower current density | the same | 114.0 MHz/V | -30.4 MHz/V | 75.5 MHz/V |
+| 3 | ring tails at L = 2 um | scratch deck at typical | 128 MHz/V | | |
+
+In a scratch run the tail current rose 0.26% for the 30 mV step, about 70 MHz/V, so most of the typical figure comes
+from the tails' output resistance and the rest from the swing.
