@@ -69,14 +69,14 @@ def search_deck(control):
 vavdd avdd 0 {{vdd}}
 vavss avss 0 0
 vpd pd 0 0
-xbias avdd avss pd nbias pbias vcm vsw bias
+xbias avdd avss pd nbias pbias nflat vcm vsw bias
 efp fp_source 0 vcm 0 1
 vfp fp_offset fp_source {{control / 2}}
 efn fn_source 0 vcm 0 1
 vfn fn_offset fn_source {{-control / 2}}
 rfp fp_offset fp 1k
 rfn fn_offset fn 1k
-xvco avdd avss pd fp fn vsw nbias pbias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vco
+xvco avdd avss pd fp fn vcm vsw nbias nflat pbias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vco
 vload load 0 {{vdd}}
 xload out0 ph0 load 0 sg13g2_buf_2
 cwire ph0 0 10f

@@ -4,6 +4,8 @@ Loop filter pre-charge from 0 V
 Vavdd avdd 0 {vdd}
 Inbias avdd nbias 10u
 XMnbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Inflat avdd nflat 10.9u
+XMnflat nflat nflat 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Ipbias pbias 0 10u
 XMpbias pbias pbias avdd avdd sg13_lv_pmos w=6u l=1u ng=1 m=1
 Ivcm avdd vcm 10u
@@ -27,10 +29,10 @@ Rupb highsource upb 1k
 Rdnb highsource dnb 1k
 
 * load the filter with the pump, the cmfb and the OTA on a replica diode stand-in
-xpump avdd 0 pd up upb dn dnb cmctl nbias pbias fp fn chargepump
+xpump avdd 0 pd up upb dn dnb cmctl nflat pbias fp fn chargepump
 xfilter avdd 0 pd init initb forcehigh forcelow vcm nbias fp fn filter
 xcmfb avdd 0 pd fp fn vcm nbias cmctl cmfb
-xota avdd 0 pd fp fn nbias ictl ota
+xota avdd 0 pd fp fn vcm nflat ictl ota
 XMdiode ictl ictl avdd avdd sg13_lv_pmos w=20u l=1u ng=1 m=1
 
 * start every filter node at 0 V

@@ -4,10 +4,11 @@ OTA transfer from fp minus fn to ictl
 Vavdd avdd 0 {vdd}
 Vpd pdsource 0 0
 Rpd pdsource pd 1k
-Inbias avdd nbias 10u
-XMnbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Inflat avdd nflat 10.9u
+XMnflat nflat nflat 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * drive fp and fn around vcm
+Vvcm vcm 0 0.6
 Vdiff diff 0 0
 Efp fpsource 0 value={0.6+v(diff)/2}
 Efn fnsource 0 value={0.6-v(diff)/2}
@@ -18,7 +19,7 @@ Rfn fnsource fn 1k
 Vsense avdd diodetop 0
 XMdiode ictl ictl diodetop avdd sg13_lv_pmos w=20u l=1u ng=1 m=1
 
-xota avdd 0 pd fp fn nbias ictl ota
+xota avdd 0 pd fp fn vcm nflat ictl ota
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ xclkbuf clk clksource vbench 0 sg13g2_buf_2
 xsequencer dvdd 0 pd ref refg init initb rst rstb sequencer
 xpfd dvdd 0 refg fb rst up upb dn dnb pfd
 xdivider dvdd 0 clk rst fb divider
-xbias avdd 0 pd nbias pbias vcm vsw bias
+xbias avdd 0 pd nbias pbias nflat vcm vsw bias
 
 * charge-pump switch loads
 xupload upload up vbench 0 sg13g2_inv_1

@@ -4,6 +4,8 @@ Charge pump currents over the filter range
 Vavdd avdd 0 {vdd}
 Inbias avdd nbias 10u
 XMnbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Inflat avdd nflat 10.9u
+XMnflat nflat nflat 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Ipbias pbias 0 10u
 XMpbias pbias pbias avdd avdd sg13_lv_pmos w=6u l=1u ng=1 m=1
 Ivcm avdd vcm 10u
@@ -24,7 +26,7 @@ Rdnb dnbsource dnb 1k
 * hold fp minus fn and leave the common mode to the cmfb
 Vdiff fp fn 0
 
-xpump avdd 0 pd up upb dn dnb cmctl nbias pbias fp fn chargepump
+xpump avdd 0 pd up upb dn dnb cmctl nflat pbias fp fn chargepump
 xcmfb avdd 0 pd fp fn vcm nbias cmctl cmfb
 
 .control

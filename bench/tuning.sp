@@ -9,7 +9,7 @@ Azolock tuning range
 vavdd avdd 0 {vdd}
 vavss avss 0 0
 vpd pd 0 0
-xbias avdd avss pd nbias pbias vcm vsw bias
+xbias avdd avss pd nbias pbias nflat vcm vsw bias
 
 * fp - fn around vcm through 1 kohm; forced, fp and fn sit on opposite rails as the filter's force switches leave them
 efp fp_centre 0 vcm 0 1
@@ -23,7 +23,7 @@ rfn fn_offset fn {1k + forced * 1e12}
 rfprail fp_rail fp {1e12 - forced * (1e12 - 1k)}
 rfnrail fn_rail fn {1e12 - forced * (1e12 - 1k)}
 
-xvco avdd avss pd fp fn vsw nbias pbias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vco
+xvco avdd avss pd fp fn vcm vsw nbias nflat pbias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vco
 
 * phase loads
 vload load 0 {vdd}
@@ -38,40 +38,65 @@ cw0 ph0 0 10f
 .control
 set num_threads=1
 
-* sweep fp - fn
-let previous = 0
-let monotonic = 1
-foreach control -0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6
+* sweep fp - fn at the points the rows need, 5 periods after the ring has settled
+* Shell variables carry the state, because each tran starts a new plot that hides the last one's vectors.
+set previous = 0
+set monotonic = 1
+set point = 0
+set centre = 0
+foreach control -0.6 -0.3 0 0.3 0.6
   alterparam control = $control
   reset
-  tran 20p 160n
-  meas tran first when v(ph0)=level rise=8
-  meas tran last when v(ph0)=level rise=18
-  let frequency = 10 / (last - first) / 1e6
-  echo "sweep_mhz = $&frequency at $control V"
-  if frequency <= previous
-    let monotonic = 0
+  tran 20p 100n
+  let first = 0
+  let last = 0
+  meas tran first when v(ph0)=level rise=1 td=50n
+  meas tran last when v(ph0)=level rise=6 td=50n
+  let frequency = 0
+  if last > first
+    let frequency = 5 / (last - first) / 1e6
   end
-  let previous = frequency
+  echo "sweep_mhz = $&frequency at $control V"
+  if $point = 2
+    set centre = "$&frequency"
+  end
+  if frequency <= $previous
+    set monotonic = 0
+  end
+  set previous = "$&frequency"
+  let next = $point + 1
+  set point = "$&next"
 end
-echo "monotonic = $&monotonic"
+echo "centre_mhz = $centre"
+echo "monotonic = $monotonic"
 
 * force each end
 alterparam forced = 1
 alterparam forcehigh = 0
 reset
-tran 20p 160n
-meas tran first when v(ph0)=level rise=8
-meas tran last when v(ph0)=level rise=18
-let fmin = 10 / (last - first) / 1e6
+tran 20p 100n
+let first = 0
+let last = 0
+meas tran first when v(ph0)=level rise=1 td=50n
+meas tran last when v(ph0)=level rise=6 td=50n
+* a ring stopped at the bottom end must fail tuning_low, not pass it
+let fmin = 99999
+if last > first
+  let fmin = 5 / (last - first) / 1e6
+end
 echo "fmin_mhz = $&fmin"
 
 alterparam forcehigh = 1
 reset
-tran 20p 160n
-meas tran first when v(ph0)=level rise=8
-meas tran last when v(ph0)=level rise=18
-let fmax = 10 / (last - first) / 1e6
+tran 20p 100n
+let first = 0
+let last = 0
+meas tran first when v(ph0)=level rise=1 td=50n
+meas tran last when v(ph0)=level rise=6 td=50n
+let fmax = 0
+if last > first
+  let fmax = 5 / (last - first) / 1e6
+end
 echo "fmax_mhz = $&fmax"
 .endc
 
