@@ -41,23 +41,27 @@ cwire ph0 0 10f
 set num_threads=1
 
 * every block, bias and OTA, ring with replica and converters, none
-foreach case all control ring none
-  if $case eq all
+foreach case 1 2 3 4
+  if $case = 1
+    set name = all
     alterparam ripplebias = 1
     alterparam rippleota = 1
     alterparam ripplering = 1
   end
-  if $case eq control
+  if $case = 2
+    set name = control
     alterparam ripplebias = 1
     alterparam rippleota = 1
     alterparam ripplering = 0
   end
-  if $case eq ring
+  if $case = 3
+    set name = ring
     alterparam ripplebias = 0
     alterparam rippleota = 0
     alterparam ripplering = 1
   end
-  if $case eq none
+  if $case = 4
+    set name = none
     alterparam ripplebias = 0
     alterparam rippleota = 0
     alterparam ripplering = 0
@@ -102,9 +106,9 @@ foreach case all control ring none
   if count > 0
     let mean_mhz = 1 / ((longest + shortest) / 2) / 1e6
   end
-  echo "period_pp_ps_$case = $&pp_ps"
-  echo "periods_$case = $&count"
-  echo "freq_mhz_$case = $&mean_mhz"
+  echo "period_pp_ps_$name = $&pp_ps"
+  echo "periods_$name = $&count"
+  echo "freq_mhz_$name = $&mean_mhz"
 end
 .endc
 

@@ -38,7 +38,7 @@ cw0 ph0 0 10f
 .control
 set num_threads=1
 
-* sweep fp - fn at the points the rows need, 5 periods after the ring has settled
+* sweep fp - fn at the points the rows need, 4 periods after the ring has settled
 * Shell variables carry the state, because each tran starts a new plot that hides the last one's vectors.
 set previous = 0
 set monotonic = 1
@@ -47,14 +47,14 @@ set centre = 0
 foreach control -0.6 -0.3 0 0.3 0.6
   alterparam control = $control
   reset
-  tran 20p 100n
+  tran 20p 110n
   let first = 0
   let last = 0
-  meas tran first when v(ph0)=level rise=1 td=50n
-  meas tran last when v(ph0)=level rise=6 td=50n
+  meas tran first when v(ph0)=level rise=1 td=45n
+  meas tran last when v(ph0)=level rise=5 td=45n
   let frequency = 0
   if last > first
-    let frequency = 5 / (last - first) / 1e6
+    let frequency = 4 / (last - first) / 1e6
   end
   echo "sweep_mhz = $&frequency at $control V"
   if $point = 2
@@ -74,28 +74,28 @@ echo "monotonic = $monotonic"
 alterparam forced = 1
 alterparam forcehigh = 0
 reset
-tran 20p 100n
+tran 20p 110n
 let first = 0
 let last = 0
-meas tran first when v(ph0)=level rise=1 td=50n
-meas tran last when v(ph0)=level rise=6 td=50n
+meas tran first when v(ph0)=level rise=1 td=45n
+meas tran last when v(ph0)=level rise=5 td=45n
 * a ring stopped at the bottom end must fail tuning_low, not pass it
 let fmin = 99999
 if last > first
-  let fmin = 5 / (last - first) / 1e6
+  let fmin = 4 / (last - first) / 1e6
 end
 echo "fmin_mhz = $&fmin"
 
 alterparam forcehigh = 1
 reset
-tran 20p 100n
+tran 20p 110n
 let first = 0
 let last = 0
-meas tran first when v(ph0)=level rise=1 td=50n
-meas tran last when v(ph0)=level rise=6 td=50n
+meas tran first when v(ph0)=level rise=1 td=45n
+meas tran last when v(ph0)=level rise=5 td=45n
 let fmax = 0
 if last > first
-  let fmax = 5 / (last - first) / 1e6
+  let fmax = 4 / (last - first) / 1e6
 end
 echo "fmax_mhz = $&fmax"
 .endc
