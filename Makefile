@@ -46,7 +46,7 @@ demo: netlists
 
 # each block's shortest bench at every crossing, outside CI
 CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_100C,ff_wcs_1p32V_100C,ss_bcs_1p08V_0C
-CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd divider sequencer
+CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd headroom
 
 .PHONY: crossings
 crossings: netlists
