@@ -101,13 +101,13 @@ which CI prints before each run.
 
 | Block | Circuit | Current at typical |
 |---|---|---|
-| bias | Constant-gm core with a start-up leg, nbias and pbias mirrors, vcm (0.60 V) and vsw (0.50 V) from a temperature-flat current into rppd | about 65 uA |
-| chargepump | Differential pump, 25 uA, cascoded sinks trimmed by cmctl, off branches steered to a dummy node | about 130 uA |
+| bias | Constant-gm core with a start-up leg that stays on until the core is near half its current, nbias and pbias mirrors, a temperature-flat current (constant-gm plus a Vgs/R share) that sets vcm (0.60 V) and vsw (0.50 V) in rppd and is mirrored out as nflat (about 11 uA) | |
+| chargepump | Differential pump, Icp 25 uA copied from nflat, cascoded sinks trimmed by cmctl, off branches steered to a dummy node | about 130 uA |
 | filter | fp, R/2, C1, R/2, fn with C2 from each side to avss (6 kohm, 20 pF, 2 pF); a follower-leg vcm buffer on during init only; force switches | buffer 150 uA during init |
 | cmfb | Two degenerated gate-sensing pairs against vcm, driving the pump's sink trim | 25 uA |
-| ota | Degenerated NMOS pair with split tails whose fp-side drain sinks ictl from the replica diode, plus a 16 uA floor | about 96 uA |
+| ota | Degenerated NMOS pair with long split tails copied from nflat (about 50 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 110 uA |
 | replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 50 uA |
-| stage | PMOS pair, long PMOS tail on pctl, symmetric loads (diode NFET beside an NFET source on nbn) | about 80 uA each |
+| stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 77 uA each |
 | converter | Two PMOS comparators with swapped inputs and NMOS mirror loads, each with two inverters | about 130 uA each |
 | pfd | Two sg13g2_dfrbp_1 with D high, reset by NOR(AND(up, dn), rst) in one sg13g2_a21oi_1 | |
 | divider | Three sg13g2_dfrbp_1 ripple toggles, divide by 8 | |
@@ -126,13 +126,16 @@ so the macro has no test pins and its force inputs are held off.
 | release | The whole macro from pd release with every filter node at 0 V, 500 ns, at every corner |
 | held | An open-loop search of fp minus fn for 800 MHz on the oscillator, then the whole macro for 300 ns from that filter voltage with its wake-up sequence done, the reference aligned with the first divider edge, and 30 mV, 20 MHz square ripple on avdd |
 | powerdown | The whole macro with pd high and ref toggling at 100 MHz, current from a transient |
-| tuning | Bias and oscillator with fp minus fn swept from -0.6 V to 0.6 V, and with fp and fn on opposite rails as the force switches leave them |
-| phase | Replica, ring and converters at 800 MHz (control current searched), order and spacing of ph0 to ph11, with a 30-sample mismatch run |
-| supply | Bias and oscillator with a 30 mV step on avdd, frequency and control current before and after |
+| tuning | Bias and oscillator with fp minus fn at a few points from -0.6 V to 0.6 V, at fp = fn, and with fp and fn on opposite rails as the force switches leave them |
+| phase | Replica, ring and converters at the corner's nominal control current for 800 MHz (one transient, no search), order and spacing of ph0 to ph11, with a 30-sample mismatch run at the typical current |
+| supply | Bias and oscillator with a 30 mV step on avdd: the oscillator's sensitivity, the control current's share (bias to ictl) and a second ring fed by an ideal current (the ring's share), in MHz/V |
 | replica, cmfb | Loop gain by .ac with the loop broken at an inductor and capacitor pair |
-| startup | Bias and oscillator from pd release, settling of the bias current and of the replica's nbn |
+| startup | Bias and oscillator from pd release, settling of the bias current, vcm, vsw, nflat, pctl and nbn, and the ring's frequency at the end of init against its settled value |
 | noise | .noise of one stage biased at 800 MHz, with an estimate of thermal cycle jitter |
 | pfd | ref leading, lagging and aligned with fb, mean up and dn pulse widths |
+| headroom | Operating points of the bias, pump, OTA and replica at balance and at the corner's lock point, Vds minus Vdsat of each tail, source, sink and pair (design bench) |
+| ripple | The oscillator at its 800 MHz point with the 30 mV, 20 MHz square on one block's avdd at a time, peak-to-peak period at stage 0 (design bench) |
+| ringsupply | The ring with its replica and an ideal control current under a 30 mV avdd step: sensitivity, period dip after the step, converter chain delay (design bench) |
 
 ## Open items
 
