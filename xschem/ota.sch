@@ -6,29 +6,35 @@ S {}
 E {}
 T {Control-current OTA} -500 -420 0 0 0.6 0.6 {}
 T {local inverse of pd} -340 230 0 0 0.2 0.2 {}
-T {passes nbias
+T {passes nflat
 while powered} -90 205 0 0 0.2 0.2 {}
 T {grounds the tail gates
 in power-down} 90 370 0 0 0.2 0.2 {}
-T {40 uA at 0.3 V drain, a little over
-4 units for the low Vds} 330 345 0 0 0.2 0.2 {}
-T {40 uA at 0.3 V drain} 670 375 0 1 0.2 0.2 {}
-T {4.1 kohm, sets 133 uA/V
-at the centre} 440 150 0 0 0.2 0.2 {}
+T {48.7 uA at typical, long for output
+resistance at the low drain level} 330 345 0 0 0.2 0.2 {}
+T {matches mntailp} 670 375 0 1 0.2 0.2 {}
+T {3.4 kohm, full steering at 0.3 V
+with the larger tails} 440 150 0 0 0.2 0.2 {}
 T {weak inversion so the sources
 stay near 0.2 V at ss} 275 -65 0 1 0.2 0.2 {}
 T {matches mnpairp} 725 -65 0 0 0.2 0.2 {}
 T {same diode as the replica's,
 equal drain levels} 740 -200 0 0 0.2 0.2 {}
-T {16 uA, 0.4 of one tail} 910 145 0 0 0.2 0.2 {}
+T {cascode at the pair's density,
+its drain follows avdd} 940 70 0 0 0.2 0.2 {}
+T {gate on vcm, not on fp or fn, so the
+floor stays put and the transfer
+stays monotonic at the low end} 940 130 0 0 0.2 0.2 {}
+T {7.3 uA, 0.15 of one tail,
+same density as the tails} 940 310 0 0 0.2 0.2 {}
 N -500 -320 680 -320 {lab=avdd}
 N -500 440 900 440 {lab=avss}
 N -500 280 -340 280 {lab=pd}
 N -260 280 -180 280 {lab=pdb}
 N -180 280 -180 330 {lab=pdb}
 N -180 330 -140 330 {lab=pdb}
-N -500 400 -100 400 {lab=nbias}
-N -100 360 -100 400 {lab=nbias}
+N -500 400 -100 400 {lab=nflat}
+N -100 360 -100 400 {lab=nflat}
 N -100 330 -92 330 {lab=avss}
 N -92 330 -92 375 {lab=avss}
 N -92 375 -70 375 {lab=avss}
@@ -69,34 +75,46 @@ N 680 -140 720 -140 {lab=drainn}
 N 680 -320 680 -230 {lab=avdd}
 N 680 -230 680 -200 {lab=avdd}
 N 900 -100 900 70 {lab=ictl}
-N 840 100 860 100 {lab=tailgate}
-N 900 100 900 130 {lab=avss}
-N 900 130 900 440 {lab=avss}
+N 840 100 860 100 {lab=vcm}
+N 900 100 908 100 {lab=avss}
+N 908 100 908 145 {lab=avss}
+N 908 145 930 145 {lab=avss}
+N 900 130 900 270 {lab=floorfoot}
+N 840 300 860 300 {lab=tailgate}
+N 900 300 900 330 {lab=avss}
+N 900 330 900 440 {lab=avss}
+N -500 100 -440 100 {lab=vcm}
 C {iopin.sym} -500 -320 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -500 440 0 1 {name=p2 lab=avss}
 C {ipin.sym} -500 280 0 0 {name=p3 lab=pd}
 C {ipin.sym} -500 0 0 0 {name=p4 lab=fp}
 C {ipin.sym} -500 190 0 0 {name=p5 lab=fn}
-C {ipin.sym} -500 400 0 0 {name=p6 lab=nbias}
-C {opin.sym} 1100 -100 0 0 {name=p7 lab=ictl}
+C {ipin.sym} -500 100 0 0 {name=p6 lab=vcm}
+C {ipin.sym} -500 400 0 0 {name=p7 lab=nflat}
+C {opin.sym} 1100 -100 0 0 {name=p8 lab=ictl}
 C {lab_pin.sym} -70 375 0 1 {name=l1 lab=avss}
 C {lab_pin.sym} 20 330 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 350 45 0 1 {name=l3 lab=avss}
 C {lab_pin.sym} 650 45 0 0 {name=l4 lab=avss}
 C {lab_pin.sym} -130 250 0 0 {name=l7 lab=tailgate}
 C {lab_pin.sym} 740 300 0 1 {name=l5 lab=tailgate}
-C {lab_pin.sym} 840 100 0 0 {name=l6 lab=tailgate}
+C {lab_pin.sym} 840 100 0 0 {name=l6 lab=vcm}
+C {lab_pin.sym} 840 300 0 0 {name=l8 lab=tailgate}
+C {lab_pin.sym} 930 145 0 1 {name=l9 lab=avss}
+C {lab_pin.sym} -440 100 0 1 {name=l10 lab=vcm}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 280 0 0 {name=xpdinvert VDD=avdd VSS=avss prefix=sg13g2_}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 330 0 0 {name=mnpass l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 330 0 0 {name=mnclamp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=mntailp l=1u w=8.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 1 {name=mntailn l=1u w=8.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 520 120 3 0 {name=rdegen w=1u l=15.6u model=rppd body=avss spiceprefix=X b=0 m=1 value=4.10k}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=mntailp l=2u w=14.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 1 {name=mntailn l=2u w=14.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 120 3 0 {name=rdegen w=1u l=13u model=rppd body=avss spiceprefix=X b=0 m=1 value=3.43k}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=mnpairp l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 1 {name=mnpairn l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 1 {name=mpload l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=mnfloor l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=mnfloorcas l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=mnfloor l=2u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} -190 280 0 0 {name=w1 lab=pdb}
 C {lab_wire.sym} 460 120 0 0 {name=w2 lab=sourcep}
 C {lab_wire.sym} 552 120 0 1 {name=w3 lab=sourcen}
 C {lab_wire.sym} 680 -60 0 0 {name=w4 lab=drainn}
+C {lab_wire.sym} 900 220 0 0 {name=w5 lab=floorfoot}
