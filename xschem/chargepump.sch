@@ -40,7 +40,8 @@ T {15 uA fixed part} 1140 290 0 0 0.2 0.2 {}
 T {long diode so the sources hold Icp
 near the top of the range} 30 595 0 1 0.2 0.2 {}
 T {copy of the source diode, 10 uA} 490 610 0 0 0.2 0.2 {}
-T {one nbias unit, 10 uA} 130 825 0 0 0.2 0.2 {}
+T {10 uA from an 11 uA nflat unit,
+so Icp times R stays flat} 130 825 0 0 0.2 0.2 {}
 T {self-biased cascode,
 foot near 0.13 V} 490 700 0 0 0.2 0.2 {}
 T {reference foot device, 10 uA} 490 820 0 0 0.2 0.2 {}
@@ -151,7 +152,7 @@ N 160 620 160 680 {lab=psource}
 N 120 680 160 680 {lab=psource}
 N 160 620 360 620 {lab=psource}
 N 260 570 260 620 {lab=psource}
-N -100 780 80 780 {lab=nbias}
+N -100 780 80 780 {lab=nflat}
 N 120 780 120 810 {lab=avss}
 N 120 810 120 900 {lab=avss}
 N 400 520 400 590 {lab=avdd}
@@ -176,7 +177,7 @@ C {ipin.sym} -100 -340 0 0 {name=p5 lab=upb}
 C {ipin.sym} -100 -300 0 0 {name=p6 lab=dn}
 C {ipin.sym} -100 -260 0 0 {name=p7 lab=dnb}
 C {ipin.sym} -100 -220 0 0 {name=p8 lab=cmctl}
-C {ipin.sym} -100 780 0 0 {name=p9 lab=nbias}
+C {ipin.sym} -100 780 0 0 {name=p9 lab=nflat}
 C {ipin.sym} -100 -180 0 0 {name=p10 lab=pbias}
 C {iopin.sym} -100 -100 0 1 {name=p11 lab=fp}
 C {iopin.sym} 1300 -100 0 0 {name=p12 lab=fn}
@@ -212,7 +213,7 @@ C {lab_pin.sym} 1040 300 0 1 {name=l29 lab=ncascode}
 C {lab_pin.sym} 260 570 0 1 {name=l30 lab=psource}
 C {lab_pin.sym} 460 670 0 1 {name=l31 lab=ncascode}
 C {lab_pin.sym} 430 765 0 1 {name=l32 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 780 0 0 {name=mnsourceref l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 780 0 0 {name=mnsourceref l=1u w=1.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 620 0 1 {name=mpsourcediode l=4u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 620 0 0 {name=mpsinkref l=4u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 720 0 0 {name=mncascoderef l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
