@@ -21,14 +21,14 @@ T {matches mnpairp} 725 -65 0 0 0.2 0.2 {}
 T {same diode as the replica's,
 equal drain levels} 740 -200 0 0 0.2 0.2 {}
 T {cascode at the pair's density,
-its drain follows avdd} 940 70 0 0 0.2 0.2 {}
+its drain follows avdd} 1180 60 0 0 0.2 0.2 {}
 T {gate on vcm, not on fp or fn, so the
 floor stays put and the transfer
-stays monotonic at the low end} 940 130 0 0 0.2 0.2 {}
+stays monotonic at the low end} 1180 170 0 0 0.2 0.2 {}
 T {7.3 uA, 0.15 of one tail,
-same density as the tails} 940 310 0 0 0.2 0.2 {}
+same density as the tails} 1180 290 0 0 0.2 0.2 {}
 N -500 -320 680 -320 {lab=avdd}
-N -500 440 900 440 {lab=avss}
+N -500 440 1100 440 {lab=avss}
 N -500 280 -340 280 {lab=pd}
 N -260 280 -180 280 {lab=pdb}
 N -180 280 -180 330 {lab=pdb}
@@ -67,22 +67,22 @@ N 680 300 680 330 {lab=avss}
 N 680 330 680 440 {lab=avss}
 N 720 300 740 300 {lab=tailgate}
 N 320 -100 320 -30 {lab=ictl}
-N 320 -100 900 -100 {lab=ictl}
-N 900 -100 1100 -100 {lab=ictl}
+N 320 -100 1100 -100 {lab=ictl}
+N 1100 -100 1300 -100 {lab=ictl}
 N 680 -170 680 -30 {lab=drainn}
 N 720 -200 720 -140 {lab=drainn}
 N 680 -140 720 -140 {lab=drainn}
 N 680 -320 680 -230 {lab=avdd}
 N 680 -230 680 -200 {lab=avdd}
-N 900 -100 900 70 {lab=ictl}
-N 840 100 860 100 {lab=vcm}
-N 900 100 908 100 {lab=avss}
-N 908 100 908 145 {lab=avss}
-N 908 145 930 145 {lab=avss}
-N 900 130 900 270 {lab=floorfoot}
-N 840 300 860 300 {lab=tailgate}
-N 900 300 900 330 {lab=avss}
-N 900 330 900 440 {lab=avss}
+N 1100 -100 1100 70 {lab=ictl}
+N 1040 100 1060 100 {lab=vcm}
+N 1100 100 1108 100 {lab=avss}
+N 1108 100 1108 145 {lab=avss}
+N 1108 145 1130 145 {lab=avss}
+N 1100 130 1100 270 {lab=floorfoot}
+N 1040 300 1060 300 {lab=tailgate}
+N 1100 300 1100 330 {lab=avss}
+N 1100 330 1100 440 {lab=avss}
 N -500 100 -440 100 {lab=vcm}
 C {iopin.sym} -500 -320 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -500 440 0 1 {name=p2 lab=avss}
@@ -91,16 +91,16 @@ C {ipin.sym} -500 0 0 0 {name=p4 lab=fp}
 C {ipin.sym} -500 190 0 0 {name=p5 lab=fn}
 C {ipin.sym} -500 100 0 0 {name=p6 lab=vcm}
 C {ipin.sym} -500 400 0 0 {name=p7 lab=nflat}
-C {opin.sym} 1100 -100 0 0 {name=p8 lab=ictl}
+C {opin.sym} 1300 -100 0 0 {name=p8 lab=ictl}
 C {lab_pin.sym} -70 375 0 1 {name=l1 lab=avss}
 C {lab_pin.sym} 20 330 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 350 45 0 1 {name=l3 lab=avss}
 C {lab_pin.sym} 650 45 0 0 {name=l4 lab=avss}
 C {lab_pin.sym} -130 250 0 0 {name=l7 lab=tailgate}
 C {lab_pin.sym} 740 300 0 1 {name=l5 lab=tailgate}
-C {lab_pin.sym} 840 100 0 0 {name=l6 lab=vcm}
-C {lab_pin.sym} 840 300 0 0 {name=l8 lab=tailgate}
-C {lab_pin.sym} 930 145 0 1 {name=l9 lab=avss}
+C {lab_pin.sym} 1040 100 0 0 {name=l6 lab=vcm}
+C {lab_pin.sym} 1040 300 0 0 {name=l8 lab=tailgate}
+C {lab_pin.sym} 1130 145 0 1 {name=l9 lab=avss}
 C {lab_pin.sym} -440 100 0 1 {name=l10 lab=vcm}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 280 0 0 {name=xpdinvert VDD=avdd VSS=avss prefix=sg13g2_}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 330 0 0 {name=mnpass l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,10 +111,10 @@ C {sg13g2_pr/rppd.sym} 520 120 3 0 {name=rdegen w=1u l=13u model=rppd body=avss 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=mnpairp l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 1 {name=mnpairn l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 1 {name=mpload l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=mnfloorcas l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=mnfloor l=2u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=mnfloorcas l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 300 0 0 {name=mnfloor l=2u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} -190 280 0 0 {name=w1 lab=pdb}
 C {lab_wire.sym} 460 120 0 0 {name=w2 lab=sourcep}
 C {lab_wire.sym} 552 120 0 1 {name=w3 lab=sourcen}
 C {lab_wire.sym} 680 -60 0 0 {name=w4 lab=drainn}
-C {lab_wire.sym} 900 220 0 0 {name=w5 lab=floorfoot}
+C {lab_wire.sym} 1100 220 0 0 {name=w5 lab=floorfoot}
