@@ -20,12 +20,13 @@ T {core off in
 power-down} 330 5 0 0 0.2 0.2 {}
 T {weak pull-up, under
 1 uA while running} 690 -455 0 0 0.2 0.2 {}
-T {holds start low once ncore
-is near its final level} 690 5 0 0 0.2 0.2 {}
+T {trips near half the
+final core current} 690 5 0 0 0.2 0.2 {}
 T {leg off in
 power-down} 470 5 0 0 0.2 0.2 {}
-T {pulls pcore down and ncore
-up from the zero state} 860 -410 0 0 0.2 0.2 {}
+T {pulls pcore down and ncore up from
+the zero state, small so the core
+overshoots little} 860 -410 0 0 0.2 0.2 {}
 T {opens the PMOS
 cascodes during
 start-up} 950 -110 0 0 0.2 0.2 {}
@@ -34,21 +35,23 @@ T {cascode, holds the load's
 drain off avdd} 1040 -370 0 1 0.2 0.2 {}
 T {long for low DIBL in the core} 1110 5 0 1 0.2 0.2 {}
 T {unit pbias device} 1370 -460 0 0 0.2 0.2 {}
-T {cascode, holds the wide
-devices' drains off avdd} 1370 -250 0 0 0.2 0.2 {}
+T {long cascode, its drain
+follows avdd through pcore} 1370 -250 0 0 0.2 0.2 {}
 T {one of four, K = 4} 1370 -98 0 0 0.2 0.2 {}
 T {one of four, K = 4} 1570 -98 0 0 0.2 0.2 {}
 T {one of four, K = 4} 1770 -98 0 0 0.2 0.2 {}
 T {one of four, K = 4} 1970 -98 0 0 0.2 0.2 {}
-T {sets 10 uA at typical} 1680 160 0 0 0.2 0.2 {}
+T {sets about 10.7 uA at typical} 1680 160 0 0 0.2 0.2 {}
 T {2.5 uA} 2210 -455 0 0 0.2 0.2 {}
-T {lifts the cascode gate
-about 0.1 V above ncore} 2165 -320 0 1 0.2 0.2 {}
+T {lifts the cascode gate about 0.15 V
+above ncore, for the wide devices} 2165 -320 0 1 0.2 0.2 {}
 T {same density as
 the core diode} 2210 -130 0 0 0.2 0.2 {}
-T {long diode, one Vdsat
-above a Vsg} 2450 -455 0 0 0.2 0.2 {}
-T {2.5 uA} 2450 5 0 0 0.2 0.2 {}
+T {long diode, loads near 0.05 V above
+Vdsat at ss and ff, 5 uA so the
+cascode gates settle in ns} 2450 -455 0 0 0.2 0.2 {}
+T {5 uA, long so pcasc
+follows avdd} 2450 5 0 0 0.2 0.2 {}
 T {1:1 copy of the core} 2710 -455 0 0 0.2 0.2 {}
 T {cascode against avdd} 2710 -335 0 0 0.2 0.2 {}
 T {output diode, unit size} 2710 5 0 0 0.2 0.2 {}
@@ -71,15 +74,41 @@ negative temperature slope} 410 810 0 0 0.2 0.2 {}
 T {drives Vgs of the sense
 device across Rshare} 690 630 0 0 0.2 0.2 {}
 T {Vgs over R current} 615 850 0 0 0.2 0.2 {}
-T {Vgs over R part of
-the level current} 930 375 0 0 0.2 0.2 {}
-T {constant-gm part of
-the level current} 1130 495 0 0 0.2 0.2 {}
+T {Vgs over R part, 20 uA in
+all so vcm settles fast} 930 375 0 0 0.2 0.2 {}
+T {constant-gm part, weighted so
+vcm holds over the rppd corners} 1130 495 0 0 0.2 0.2 {}
 T {cascode against avdd} 1110 560 0 0 0.2 0.2 {}
-T {vcm minus vsw} 1140 680 0 0 0.2 0.2 {}
+T {vcm minus vsw, 5 ns
+with the vcm loads} 1140 680 0 0 0.2 0.2 {}
 T {vsw} 1140 800 0 0 0.2 0.2 {}
 T {vcm and vsw to avss
 in power-down} 890 845 0 0 0.2 0.2 {}
+T {start-up buffer and kicks} 1500 280 0 0 0.3 0.3 {}
+T {nflat output} 2380 280 0 0 0.3 0.3 {}
+T {small, the sense node
+drives only this inverter} 1630 595 0 0 0.2 0.2 {}
+T {small, the sense node
+drives only this inverter} 1630 845 0 0 0.2 0.2 {}
+T {drives the kick gates} 1830 595 0 0 0.2 0.2 {}
+T {drives the kick gates} 1830 845 0 0 0.2 0.2 {}
+T {lifts the NMOS cascode gate,
+whose feed is off in
+the zero state} 2010 395 0 0 0.2 0.2 {}
+T {pre-charges the share
+loop toward its
+final level} 2210 395 0 0 0.2 0.2 {}
+T {The two inverters square up the sense node, so the leg stays fully on
+until ncore is near its final level and then drops in a few nanoseconds.
+The sense node carries only the weak pull-up, which keeps it off at high avdd.} 1500 920 0 0 0.2 0.2 {}
+T {Vgs over R part of the
+temperature-flat mix} 2430 375 0 0 0.2 0.2 {}
+T {constant-gm part of the
+temperature-flat mix} 2630 495 0 0 0.2 0.2 {}
+T {cascode against avdd} 2590 560 0 0 0.2 0.2 {}
+T {output diode, unit size} 2550 845 0 0 0.2 0.2 {}
+T {nflat to avss
+in power-down} 2730 845 0 0 0.2 0.2 {}
 N -100 -600 3300 -600 {lab=avdd}
 N 60 200 3120 200 {lab=avss}
 N -100 -270 80 -270 {lab=pd}
@@ -101,22 +130,22 @@ N 320 -10 320 200 {lab=avss}
 N 620 -500 640 -500 {lab=pd}
 N 680 -600 680 -530 {lab=avdd}
 N 680 -530 680 -500 {lab=avdd}
-N 680 -470 680 -70 {lab=start}
+N 680 -470 680 -70 {lab=sense}
 N 620 -40 640 -40 {lab=ncore}
 N 680 -40 680 -10 {lab=avss}
 N 680 -10 680 200 {lab=avss}
-N 460 -100 680 -100 {lab=start}
-N 460 -100 460 -70 {lab=start}
+N 460 -100 680 -100 {lab=sense}
+N 460 -100 460 -70 {lab=sense}
 N 400 -40 420 -40 {lab=pd}
 N 460 -40 460 -10 {lab=avss}
 N 460 -10 460 200 {lab=avss}
-N 680 -300 800 -300 {lab=start}
+N 760 -300 800 -300 {lab=start}
 N 840 -350 840 -330 {lab=pcore}
 N 840 -270 840 -240 {lab=ncore}
 N 840 -300 848 -300 {lab=avss}
 N 848 -300 848 -255 {lab=avss}
 N 848 -255 870 -255 {lab=avss}
-N 680 -160 900 -160 {lab=start}
+N 860 -160 900 -160 {lab=start}
 N 940 -215 940 -190 {lab=pcasc}
 N 940 -160 940 -130 {lab=avss}
 N 940 -130 940 200 {lab=avss}
@@ -232,8 +261,8 @@ N 3120 -150 3120 -70 {lab=pfeedsource}
 N 3060 -40 3080 -40 {lab=ncore}
 N 3120 -40 3120 -10 {lab=avss}
 N 3120 -10 3120 200 {lab=avss}
-N 0 350 1120 350 {lab=avdd}
-N -100 1000 1020 1000 {lab=avss}
+N 0 350 2620 350 {lab=avdd}
+N -100 1000 2700 1000 {lab=avss}
 N 0 800 20 800 {lab=pd}
 N 60 770 60 600 {lab=sharegate}
 N 60 600 320 600 {lab=sharegate}
@@ -285,13 +314,75 @@ N 1020 740 1400 740 {lab=vsw}
 N 820 800 840 800 {lab=pd}
 N 880 800 880 830 {lab=avss}
 N 880 830 880 1000 {lab=avss}
+N 1620 350 1620 520 {lab=avdd}
+N 1620 520 1620 550 {lab=avdd}
+N 1620 580 1620 770 {lab=startb}
+N 1620 800 1620 830 {lab=avss}
+N 1620 830 1620 1000 {lab=avss}
+N 1500 680 1560 680 {lab=sense}
+N 1560 550 1560 800 {lab=sense}
+N 1560 550 1580 550 {lab=sense}
+N 1560 800 1580 800 {lab=sense}
+N 1620 680 1760 680 {lab=startb}
+N 1760 550 1760 800 {lab=startb}
+N 1760 550 1780 550 {lab=startb}
+N 1760 800 1780 800 {lab=startb}
+N 1820 350 1820 520 {lab=avdd}
+N 1820 520 1820 550 {lab=avdd}
+N 1820 580 1820 770 {lab=start}
+N 1820 800 1820 830 {lab=avss}
+N 1820 830 1820 1000 {lab=avss}
+N 1820 680 2140 680 {lab=start}
+N 1940 500 1940 680 {lab=start}
+N 1940 500 1960 500 {lab=start}
+N 2140 500 2140 680 {lab=start}
+N 2140 500 2160 500 {lab=start}
+N 2000 350 2000 470 {lab=avdd}
+N 2000 500 2008 500 {lab=avss}
+N 2008 500 2008 545 {lab=avss}
+N 2008 545 2030 545 {lab=avss}
+N 2000 530 2000 600 {lab=ncasc}
+N 2000 600 2060 600 {lab=ncasc}
+N 2200 350 2200 470 {lab=avdd}
+N 2200 500 2208 500 {lab=avss}
+N 2208 500 2208 545 {lab=avss}
+N 2208 545 2230 545 {lab=avss}
+N 2200 530 2200 600 {lab=sharegate}
+N 2200 600 2260 600 {lab=sharegate}
+N 2420 350 2420 420 {lab=avdd}
+N 2420 420 2420 450 {lab=avdd}
+N 2360 450 2380 450 {lab=sharedrain}
+N 2620 350 2620 420 {lab=avdd}
+N 2620 420 2620 450 {lab=avdd}
+N 2560 450 2580 450 {lab=pcore}
+N 2420 480 2420 510 {lab=flatsource}
+N 2620 480 2620 510 {lab=flatsource}
+N 2420 510 2620 510 {lab=flatsource}
+N 2520 510 2520 540 {lab=flatsource}
+N 2460 570 2480 570 {lab=pcasc}
+N 2520 570 2528 570 {lab=avdd}
+N 2528 525 2528 570 {lab=avdd}
+N 2528 525 2550 525 {lab=avdd}
+N 2520 600 2520 770 {lab=nflat}
+N 2470 740 2520 740 {lab=nflat}
+N 2470 740 2470 800 {lab=nflat}
+N 2470 800 2480 800 {lab=nflat}
+N 2520 800 2520 830 {lab=avss}
+N 2520 830 2520 1000 {lab=avss}
+N 2520 680 2700 680 {lab=nflat}
+N 2700 680 2700 770 {lab=nflat}
+N 2700 680 2800 680 {lab=nflat}
+N 2640 800 2680 800 {lab=pd}
+N 2700 800 2700 830 {lab=avss}
+N 2700 830 2700 1000 {lab=avss}
 C {iopin.sym} -100 -600 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -100 1000 0 1 {name=p2 lab=avss}
 C {ipin.sym} -100 -270 0 0 {name=p3 lab=pd}
 C {opin.sym} 3460 -120 0 0 {name=p4 lab=nbias}
 C {opin.sym} 3460 -420 0 0 {name=p5 lab=pbias}
-C {opin.sym} 1400 620 0 0 {name=p6 lab=vcm}
-C {opin.sym} 1400 740 0 0 {name=p7 lab=vsw}
+C {opin.sym} 2800 680 0 0 {name=p6 lab=nflat}
+C {opin.sym} 1400 620 0 0 {name=p7 lab=vcm}
+C {opin.sym} 1400 740 0 0 {name=p8 lab=vsw}
 C {lab_pin.sym} 60 200 0 0 {name=l1 lab=avss}
 C {lab_pin.sym} 160 -270 0 1 {name=l2 lab=pdb}
 C {lab_pin.sym} 260 -500 0 0 {name=l3 lab=pdb}
@@ -345,19 +436,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -40 0 0 {name=Mcorewide1 l=2u w=2u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -40 0 0 {name=Mcorewide2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -40 0 0 {name=Mcorewide3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -40 0 0 {name=Mcorewide4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1660 110 0 0 {name=Rdegen w=1u l=38u model=rppd body=avss spiceprefix=X b=0 m=1 value=9.89k}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -180 0 0 {name=Mcorecasn l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1660 110 0 0 {name=Rdegen w=1u l=40u model=rppd body=avss spiceprefix=X b=0 m=1 value=10.4k}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -180 0 0 {name=Mcorecasn l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -500 0 1 {name=Mcoreload l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -380 0 1 {name=Mcorecasp l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -500 0 0 {name=Mcorepdiode l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -500 0 0 {name=Mncascfeed l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=Rncasc w=0.5u l=100u model=rppd body=avss spiceprefix=X b=0 m=1 value=51.5k}
+C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=Rncasc w=0.5u l=125u model=rppd body=avss spiceprefix=X b=0 m=1 value=64.4k}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -180 0 0 {name=Mncasc l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -40 0 0 {name=Mpcascfeed l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -500 0 0 {name=Mpcasc l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -40 0 0 {name=Mpcascfeed l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -500 0 0 {name=Mpcasc l=3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -500 0 0 {name=Mstartpull l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -40 0 0 {name=Mstartsense l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -300 0 0 {name=Mstartkick l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -300 0 0 {name=Mstartkick l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -160 0 0 {name=Mstartcasc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -40 0 0 {name=Mstartclear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=Mclampcoren l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -377,13 +468,13 @@ C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=Rshare w=0.5u l=80u model=rppd body=avs
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 450 0 1 {name=Msharediode l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 180 650 0 0 {name=Ccomp model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 800 0 0 {name=Mshareclamp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 450 0 0 {name=Mlevelgm l=1u w=0.91u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 450 0 0 {name=Mlevelshare l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 570 0 0 {name=Mlevelcas l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1020 680 0 0 {name=Rtop w=0.5u l=19u model=rppd body=avss spiceprefix=X b=0 m=1 value=9.90k}
-C {sg13g2_pr/rppd.sym} 1020 800 0 0 {name=Rbottom w=0.5u l=96u model=rppd body=avss spiceprefix=X b=0 m=1 value=49.5k}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 450 0 0 {name=Mlevelgm l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 450 0 0 {name=Mlevelshare l=1u w=16.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 570 0 0 {name=Mlevelcas l=0.5u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1020 680 0 0 {name=Rtop w=1u l=20.3u model=rppd body=avss spiceprefix=X b=0 m=1 value=5.32k}
+C {sg13g2_pr/rppd.sym} 1020 800 0 0 {name=Rbottom w=1u l=102.6u model=rppd body=avss spiceprefix=X b=0 m=1 value=26.6k}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 800 0 0 {name=Mlevelclamp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 680 -380 0 0 {name=w1 lab=start}
+C {lab_wire.sym} 680 -380 0 0 {name=w1 lab=sense}
 C {lab_wire.sym} 1120 -440 0 0 {name=w2 lab=loadsource}
 C {lab_wire.sym} 1700 -110 0 0 {name=w3 lab=widedrain}
 C {lab_wire.sym} 1620 40 0 0 {name=w4 lab=degen}
@@ -394,3 +485,29 @@ C {lab_wire.sym} 140 600 0 0 {name=w8 lab=sharegate}
 C {lab_wire.sym} 760 450 0 0 {name=w9 lab=sharedrain}
 C {lab_wire.sym} 560 740 0 0 {name=w10 lab=sharetop}
 C {lab_wire.sym} 1080 510 0 0 {name=w11 lab=levelsource}
+C {lab_pin.sym} 760 -300 0 0 {name=l47 lab=start}
+C {lab_pin.sym} 860 -160 0 0 {name=l48 lab=start}
+C {lab_pin.sym} 1500 680 0 0 {name=l49 lab=sense}
+C {lab_pin.sym} 2030 545 0 1 {name=l50 lab=avss}
+C {lab_pin.sym} 2230 545 0 1 {name=l51 lab=avss}
+C {lab_pin.sym} 2060 600 0 1 {name=l52 lab=ncasc}
+C {lab_pin.sym} 2260 600 0 1 {name=l53 lab=sharegate}
+C {lab_pin.sym} 2360 450 0 0 {name=l54 lab=sharedrain}
+C {lab_pin.sym} 2560 450 0 0 {name=l55 lab=pcore}
+C {lab_pin.sym} 2460 570 0 0 {name=l56 lab=pcasc}
+C {lab_pin.sym} 2550 525 0 1 {name=l57 lab=avdd}
+C {lab_pin.sym} 2640 800 0 0 {name=l58 lab=pd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 550 0 0 {name=Mstartinvp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=Mstartinvn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 550 0 0 {name=Mstartbufp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=Mstartbufn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 500 0 0 {name=Mstartncasc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 500 0 0 {name=Mstartshare l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 450 0 0 {name=Mflatshare l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 450 0 0 {name=Mflatgm l=1u w=0.91u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 570 0 0 {name=Mflatcas l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 800 0 0 {name=Mnflat l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 800 0 0 {name=Mflatclamp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 1620 640 0 0 {name=w12 lab=startb}
+C {lab_wire.sym} 1820 640 0 0 {name=w13 lab=start}
+C {lab_wire.sym} 2520 510 0 0 {name=w14 lab=flatsource}
