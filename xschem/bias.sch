@@ -24,9 +24,10 @@ T {trips near half the
 final core current} 690 5 0 0 0.2 0.2 {}
 T {leg off in
 power-down} 470 5 0 0 0.2 0.2 {}
-T {pulls pcore down and ncore up from
-the zero state, small so the core
-overshoots little} 860 -410 0 0 0.2 0.2 {}
+T {pulls pcore down and
+ncore up from the zero
+state, small so the core
+overshoots little} 860 -445 0 0 0.2 0.2 {}
 T {opens the PMOS
 cascodes during
 start-up} 950 -110 0 0 0.2 0.2 {}
@@ -47,9 +48,11 @@ T {lifts the cascode gate about 0.15 V
 above ncore, for the wide devices} 2165 -320 0 1 0.2 0.2 {}
 T {same density as
 the core diode} 2210 -130 0 0 0.2 0.2 {}
-T {long diode, loads near 0.05 V above
-Vdsat at ss and ff, 5 uA so the
-cascode gates settle in ns} 2450 -455 0 0 0.2 0.2 {}
+T {long diode, loads
+near 0.05 V above
+Vdsat at ss and ff,
+5 uA so the cascode
+gates settle in ns} 2450 -455 0 0 0.2 0.2 {}
 T {5 uA, long so pcasc
 follows avdd} 2450 5 0 0 0.2 0.2 {}
 T {1:1 copy of the core} 2710 -455 0 0 0.2 0.2 {}
