@@ -57,26 +57,30 @@ devices.
 
 ## Results
 
-| Cell | Devices | Nets | Port order | netgen summary |
-|---|---|---|---|---|
-| pfd | 4 | 11 | unchanged | Circuits match uniquely. |
-| divider | 4 | 11 | unchanged | Circuits match uniquely. |
-| sequencer | 15 | 27 | unchanged | Circuits match uniquely. |
-| cmfb | 15 | 14 | unchanged | Circuits match uniquely. |
-| filter | 27 | 19 | unchanged | Circuits match uniquely. |
-| stage | 7 | 9 | unchanged | Circuits match uniquely. |
-| replica | 16 | 12 | unchanged | Circuits match uniquely. |
-| chargepump | 23 | 21 | unchanged | Circuits match uniquely. |
-| ota | 10 | 12 | unchanged | Circuits match uniquely. |
-| bias | 42 | 23 | unchanged | Circuits match uniquely. |
-| converter | 20 | 16 | unchanged | Circuits match uniquely. |
+| Cell | Reference | Devices | Nets | Port order | netgen summary |
+|---|---|---|---|---|---|
+| pfd | 790664d | 4 | 11 | unchanged | Circuits match uniquely. |
+| divider | 790664d | 4 | 11 | unchanged | Circuits match uniquely. |
+| sequencer | 790664d | 15 | 27 | unchanged | Circuits match uniquely. |
+| cmfb | 790664d | 15 | 14 | unchanged | Circuits match uniquely. |
+| filter | 790664d | 27 | 19 | unchanged | Circuits match uniquely. |
+| stage | resized | 7 | 9 | unchanged | Circuits match uniquely. |
+| replica | resized | 16 | 12 | unchanged | Circuits match uniquely. |
+| chargepump | resized | 23 | 21 | nbias replaced by nflat | Circuits match uniquely. |
+| ota | resized | 11 | 14 | nbias replaced by vcm, nflat | Circuits match uniquely. |
+| bias | resized | 53 | 27 | nflat added after pbias | Circuits match uniquely. |
+| converter | 790664d | 20 | 16 | unchanged | Circuits match uniquely. |
 
-The device and net counts are those that netgen reports after it merges parallel devices. For stage, replica,
-chargepump, ota, bias and converter the reference is the description of commit 790664d, so a later change of their sizes
-or topology must be made in the drawing itself.
+The device and net counts are those that netgen reports after it merges parallel devices. The cells with a resized
+reference were resized after they were drawn and were compared again with the resized descriptions, those of the ring
+path for stage and replica and those of the control path (commit fd10be1) for bias, ota and chargepump. Each
+description was turned into a reference netlist with the generator of commit 790664d. The port order column says how
+the `.subckt` line differs from that of commit 790664d, and in every row the drawn netlist's `.subckt` line is
+identical to the reference's. Any later change of a cell's sizes or topology must be made in the drawing itself.
 
 The block benches were run on the drawn schematics (with estimated wire loads) after `make netlists`, as a smoke test
-with `signoff sim signoff/azolock.toml BENCH --corner typ_1p20V_25C`. They are not a sign-off.
+with `signoff sim signoff/azolock.toml BENCH --corner typ_1p20V_25C`. They are not a sign-off. The runs below predate
+the resizing of the control path and were not repeated after it.
 
 | Bench | Cells drawn in the run | Result at typ_1p20V_25C |
 |---|---|---|
