@@ -8,7 +8,8 @@ Azolock tuning range
 
 vavdd avdd 0 {vdd}
 vavss avss 0 0
-vpd pd 0 0
+* release pd after the operating point, which converges only with the bias off at the slow corner
+vpd pd 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xbias avdd avss pd nbias pbias nflat vcm vsw bias
 
 * fp - fn around vcm through 1 kohm; forced, fp and fn sit on opposite rails as the filter's force switches leave them
@@ -30,15 +31,15 @@ vload load 0 {vdd}
 xl0 out0 ph0 load 0 sg13g2_buf_2
 cw0 ph0 0 10f
 
-* kick the ring off its symmetric point
-.ic v(xvco.xring.outp0)=0.5 v(xvco.xring.outn0)=0
+* kick the ring off its symmetric point while it comes up
+Ikick 0 xvco.xring.outp0 pulse(0 20u 15n 0.1n 0.1n 0.3n 10n 20)
 
 .save v(ph0)
 
 .control
 set num_threads=1
 
-* sweep fp - fn at the points the rows need, 4 periods after the ring has settled
+* sweep fp - fn at the points the rows need, 4 periods after the wake-up has settled
 * Shell variables carry the state, because each tran starts a new plot that hides the last one's vectors.
 set previous = 0
 set monotonic = 1
@@ -47,11 +48,11 @@ set centre = 0
 foreach control -0.6 -0.3 0 0.3 0.6
   alterparam control = $control
   reset
-  tran 20p 110n
+  tran 20p 320n
   let first = 0
   let last = 0
-  meas tran first when v(ph0)=level rise=1 td=45n
-  meas tran last when v(ph0)=level rise=5 td=45n
+  meas tran first when v(ph0)=level rise=1 td=250n
+  meas tran last when v(ph0)=level rise=5 td=250n
   let frequency = 0
   if last > first
     let frequency = 4 / (last - first) / 1e6
@@ -74,11 +75,11 @@ echo "monotonic = $monotonic"
 alterparam forced = 1
 alterparam forcehigh = 0
 reset
-tran 20p 110n
+tran 20p 320n
 let first = 0
 let last = 0
-meas tran first when v(ph0)=level rise=1 td=45n
-meas tran last when v(ph0)=level rise=5 td=45n
+meas tran first when v(ph0)=level rise=1 td=250n
+meas tran last when v(ph0)=level rise=5 td=250n
 * a ring stopped at the bottom end must fail tuning_low, not pass it
 let fmin = 99999
 if last > first
@@ -88,11 +89,11 @@ echo "fmin_mhz = $&fmin"
 
 alterparam forcehigh = 1
 reset
-tran 20p 110n
+tran 20p 320n
 let first = 0
 let last = 0
-meas tran first when v(ph0)=level rise=1 td=45n
-meas tran last when v(ph0)=level rise=5 td=45n
+meas tran first when v(ph0)=level rise=1 td=250n
+meas tran last when v(ph0)=level rise=5 td=250n
 let fmax = 0
 if last > first
   let fmax = 4 / (last - first) / 1e6
