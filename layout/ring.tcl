@@ -11,6 +11,16 @@ set size(stage,pair)   {4 0.13 2}
 set size(stage,diode)  {0.6 0.3 2}
 set size(stage,source) {1 0.3 2}
 
+# Converter sizes, each comparator
+set size(converter,tail)   {24 1 4}
+set size(converter,pair)   {2 0.13 2}
+set size(converter,mirror) {1 0.3 2}
+set size(converter,pd)     {0.15 0.13 1}
+set size(converter,inv1p)  {0.4 0.13 1}
+set size(converter,inv1n)  {1 0.3 1}
+set size(converter,inv2p)  {1.5 0.13 1}
+set size(converter,inv2n)  {0.5 0.13 1}
+
 # Grid
 set pitch 0.6
 set trackw 0.3
@@ -54,7 +64,7 @@ proc mos {name type w l x y gate left right} {
     lassign [box values] dx dy
     goto $name/S
     lassign [box values] sx sy
-    set vy [expr {$dy - $w / 2.0 - 0.05}]
+    set vy [expr {$dy - $w / 2.0 - 0.1}]
     foreach cx [list $dx $sx] {
         rect metal1 [expr {$cx - 0.15}] [expr {$vy - 0.15}] [expr {$cx + 0.15}] [expr {$dy}]
         rect via1 [expr {$cx - 0.1}] [expr {$vy - 0.1}] [expr {$cx + 0.1}] [expr {$vy + 0.1}]
@@ -254,6 +264,99 @@ proc stage {} {
     puts "stage: [expr {$xr + 2.4}] x $top"
 }
 
+# Converter: both comparators share the tail, pair and load rows
+proc converter {inpx innx} {
+    global size pins tracks span
+    begin converter
+    array unset span
+    set x0 4.0
+    foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n} {set $key $size(converter,$key)}
+
+    # loads, power-down pulls and inverter pulldowns
+    set y [channel sdn 0 {avss mirp outp mirn outn bufp php bufn phn}]
+    set pins {}
+    set n [list [dummy dn1 sg13_lv_nmos $mirror avss]]
+    foreach side {p n} {
+        lappend n {*}[centroid [fingers mmir${side}1 sg13_lv_nmos $mirror mir$side mir$side avss 2] \
+            [fingers mmir${side}2 sg13_lv_nmos $mirror mir$side out$side avss 2]]
+    }
+    foreach side {p n} {
+        lappend n [list mpd$side sg13_lv_nmos [finger $pd] pd out$side avss]
+    }
+    foreach side {p n} {
+        lappend n [list minv${side}1n sg13_lv_nmos [finger $inv1n] out$side buf$side avss]
+        lappend n [list minv${side}2n sg13_lv_nmos [finger $inv2n] buf$side ph$side avss]
+    }
+    lappend n [dummy dn2 sg13_lv_nmos $mirror avss]
+    lassign [row $x0 [expr {$y + 0.4}] $n] nx1 ny1 nx2 ny2
+    tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
+    set y [channel gn [expr {$ny2 + 0.7}] {mirp mirn pd outp outn bufp bufn avss}]
+    straps $pins gn sdn
+
+    # input pairs, each in the well of its own tail
+    set y [channel sdp2 [expr {$y + 0.3}] {tailp tailn mirp outp mirn outn}]
+    set pins {}
+    set x $x0
+    set ybase [expr {$y + 0.6}]
+    set wells {}
+    foreach side {p n} first {inp inn} second {inn inp} {
+        set p [list [dummy dp${side}1 sg13_lv_pmos $pair tail$side]]
+        lappend p {*}[centroid [fingers min${side}1 sg13_lv_pmos $pair $first mir$side tail$side 2] \
+            [fingers min${side}2 sg13_lv_pmos $pair $second out$side tail$side 2]]
+        lappend p [dummy dp${side}2 sg13_lv_pmos $pair tail$side]
+        lassign [row $x $ybase $p] px1 py1 px2 py2
+        lappend wells [list tail$side $px1 $py1 $px2 $py2]
+        set x [expr {$px2 + 3.0}]
+    }
+    set py2 [tcl::mathfunc::max [lindex $wells 0 4] [lindex $wells 1 4]]
+    foreach well $wells {
+        lassign $well net wx1 wy1 wx2
+        tap n $net $wx1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.3}]
+        well $wx1 $wy1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.66}]
+    }
+    set y [channel gp2 [expr {$py2 + 1.1}] {inp inn tailp tailn}]
+    straps $pins gp2 sdp2
+
+    # tails and inverter pullups
+    set y [channel sdp1 [expr {$y + 1.0}] {avdd tailp tailn bufp php bufn phn}]
+    set pins {}
+    set t [list [dummy dt1 sg13_lv_pmos $tail avdd]]
+    lappend t {*}[fingers mtailp sg13_lv_pmos $tail pbias tailp avdd 2]
+    lappend t {*}[fingers mtailn sg13_lv_pmos $tail pbias tailn avdd 4]
+    lappend t {*}[fingers mtailp sg13_lv_pmos $tail pbias tailp avdd 2 3]
+    foreach side {p n} {
+        lappend t [list minv${side}1p sg13_lv_pmos [finger $inv1p] out$side buf$side avdd]
+        lappend t [list minv${side}2p sg13_lv_pmos [finger $inv2p] buf$side ph$side avdd]
+    }
+    lappend t [dummy dt2 sg13_lv_pmos $tail avdd]
+    lassign [row $x0 [expr {$y + 0.6}] $t] tx1 ty1 tx2 ty2
+    tap n avdd $tx1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.3}]
+    well $tx1 $ty1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.66}]
+    set y [channel gp1 [expr {$ty2 + 1.1}] {pbias outp outn bufp bufn avdd}]
+    straps $pins gp1 sdp1
+
+    # jumpers and ports
+    set top [expr {$y + 0.3}]
+    jumper inp $inpx 0 $top
+    jumper inn $innx 0 $top
+    set xr [expr {max($nx2, $x, $tx2) + 1.0}]
+    set x [expr {$xr}]
+    foreach net {mirp mirn outp outn bufp bufn tailp tailn} {
+        jumper $net $x
+        set x [expr {$x + 0.6}]
+    }
+    set mid [expr {($x0 + $xr) / 2}]
+    set x [expr {$mid - 2.1}]
+    foreach net {avdd avss pd pbias php phn} {
+        jumper $net $x 0 $top
+        set x [expr {$x + 0.6}]
+    }
+    paint_tracks
+    foreach net {avdd avss pd pbias inp inn php phn} {pin $net}
+    puts "converter: [expr {$x + 1.0}] x $top"
+}
+
 stage
+converter 30 29.4
 writeall force
 quit -noprompt
