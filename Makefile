@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 LEAVES := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
@@ -21,6 +22,24 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+.PHONY: layout
+layout: build/layout/ring.mag build/layout/ring.spice
+
+# draw the ring core; Magic also writes the generated device cells beside it
+build/layout/ring.mag: layout/ring.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no ring layout, see build/layout/magic.log"; exit 1; }
+
+# schematic for LVS: the ring without its estimated wire loads, with its leaves as subcircuits
+build/layout/ring.spice: spice/ring.spice build/xschem/stage.spice build/xschem/replica.spice build/xschem/converter.spice
+	@mkdir -p build/layout
+	sed '/^\* estimated wire loads/d; /^cwire/d' spice/ring.spice > $@
+	for leaf in stage replica converter; do \
+	    sed -n 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\*/d; /^\.end$$/d; p' build/xschem/$$leaf.spice >> $@; \
+	done
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff demo deps
@@ -31,12 +50,12 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # print the open items, then sign off every configuration whole
-signoff: netlists
+signoff: netlists layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 
 # whole loop from power-down release at typical, and its frequency plot
 demo: netlists

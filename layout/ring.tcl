@@ -11,6 +11,21 @@ set size(stage,pair)   {4 0.13 2}
 set size(stage,diode)  {0.6 0.3 2}
 set size(stage,source) {1 0.3 2}
 
+# Replica sizes
+set size(replica,diode)  {12.25 1 7}
+set size(replica,tail)   {8.75 1 5}
+set size(replica,pair)   {2 0.13 1}
+set size(replica,dload)  {0.3 0.3 1}
+set size(replica,sload)  {0.5 0.3 1}
+set size(replica,amptail) {2 1 1}
+set size(replica,amp)    {8 0.5 2}
+set size(replica,mirror) {2 1 1}
+set size(replica,pdinvp) {0.3 0.13 1}
+set size(replica,pdinvn) {0.15 0.13 1}
+set size(replica,pctloff) {2 0.13 1}
+set size(replica,nbnoff) {1 0.13 1}
+set size(replica,cap)    {18 18}
+
 # Converter sizes, each comparator
 set size(converter,tail)   {24 1 4}
 set size(converter,pair)   {2 0.13 2}
@@ -20,6 +35,12 @@ set size(converter,inv1p)  {0.4 0.13 1}
 set size(converter,inv1n)  {1 0.3 1}
 set size(converter,inv2p)  {1.5 0.13 1}
 set size(converter,inv2n)  {0.5 0.13 1}
+
+# Core floorplan (um): gap between stages in a row, depth of the in-row hops
+set floor(gap) 2.0
+set floor(hop) 1.2
+set floor(converter) 1.0
+set floor(replica) 4.0
 
 # Grid
 set pitch 0.6
@@ -356,7 +377,326 @@ proc converter {inpx innx} {
     puts "converter: [expr {$x + 1.0}] x $top"
 }
 
+# Replica: the stage's rows, the nbn amplifier and its capacitor
+proc replica {} {
+    global size pins tracks span
+    begin replica
+    array unset span
+    set x0 1.0
+    foreach key {diode tail pair dload sload amptail amp mirror pdinvp pdinvn pctloff nbnoff cap} {
+        set $key $size(replica,$key)
+    }
+
+    # loads, amplifier and pulldowns
+    set y [channel sdn 0 {avss replica nbn amptail mirror pdb}]
+    set pins {}
+    set n [list [dummy dn1 sg13_lv_nmos $sload avss]]
+    lappend n [list mdiodeload sg13_lv_nmos [finger $dload] replica replica avss]
+    lappend n [list msourceload sg13_lv_nmos [finger $sload] nbn replica avss]
+    lappend n [list mamptail sg13_lv_nmos [finger $amptail] nbias amptail avss]
+    set count [lindex $amp 2]
+    lappend n {*}[centroid [fingers mampsense sg13_lv_nmos $amp replica mirror amptail $count] \
+        [fingers mampref sg13_lv_nmos $amp vsw nbn amptail $count]]
+    lappend n [list mpdinvn sg13_lv_nmos [finger $pdinvn] pd pdb avss]
+    lappend n [list mnbnoff sg13_lv_nmos [finger $nbnoff] pd nbn avss]
+    lappend n [dummy dn2 sg13_lv_nmos $sload avss]
+    lassign [row $x0 [expr {$y + 0.4}] $n] nx1 ny1 nx2 ny2
+    tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
+    set y [channel gn [expr {$ny2 + 0.7}] {replica nbn nbias vsw pd avss}]
+    straps $pins gn sdn
+
+    # replica pair
+    set y [channel sdp2 [expr {$y + 0.3}] {tail replica avss}]
+    set pins {}
+    set p [list [dummy dp1 sg13_lv_pmos $pair tail]]
+    lappend p [list mon sg13_lv_pmos [finger $pair] avss replica tail]
+    lappend p [list moff sg13_lv_pmos [finger $pair] vsw avss tail]
+    lappend p [dummy dp2 sg13_lv_pmos $pair tail]
+    lassign [row $x0 [expr {$y + 0.6}] $p] px1 py1 px2 py2
+    tap n tail $px1 [expr {$px2 + 0.6}] [expr {$py2 + 0.3}]
+    well $px1 $py1 [expr {$px2 + 0.6}] [expr {$py2 + 0.66}]
+    set y [channel gp2 [expr {$py2 + 1.1}] {avss vsw tail}]
+    straps $pins gp2 sdp2
+
+    # pctl diode, tail, nbn mirror and power-down switches
+    set y [channel sdp1 [expr {$y + 1.0}] {avdd pctl tail mirror nbn pdb}]
+    set pins {}
+    set dcount [lindex $diode 2]
+    set half [expr {$dcount / 2}]
+    set t [list [dummy dt1 sg13_lv_pmos $diode avdd]]
+    lappend t {*}[fingers mdiode sg13_lv_pmos $diode pctl pctl avdd $half]
+    lappend t {*}[fingers mtail sg13_lv_pmos $tail pctl tail avdd [lindex $tail 2]]
+    lappend t {*}[fingers mdiode sg13_lv_pmos $diode pctl pctl avdd [expr {$dcount - $half}] [expr {$half + 1}]]
+    lappend t [list mmirror sg13_lv_pmos [finger $mirror] mirror mirror avdd]
+    lappend t [list mmirrorout sg13_lv_pmos [finger $mirror] mirror nbn avdd]
+    lappend t [list mpdinvp sg13_lv_pmos [finger $pdinvp] pd pdb avdd]
+    lappend t [list mpctloff sg13_lv_pmos [finger $pctloff] pdb pctl avdd]
+    lappend t [dummy dt2 sg13_lv_pmos $diode avdd]
+    lassign [row $x0 [expr {$y + 0.6}] $t] tx1 ty1 tx2 ty2
+    tap n avdd $tx1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.3}]
+    well $tx1 $ty1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.66}]
+    set y [channel gp1 [expr {$ty2 + 1.1}] {pctl mirror pd pdb avdd}]
+    straps $pins gp1 sdp1
+    set top [expr {$y + 0.3}]
+
+    # compensation capacitor beside the rows, top plate on nbn
+    set xr [expr {max($nx2, $px2, $tx2) + 1.0}]
+    lassign $cap capw capl
+    set capx [expr {$xr + 11.0}]
+    set capy 1.0
+    box $capx $capy $capx $capy
+    magic::gencell sg13g2::cap_cmim ccomp w $capw l $capl
+    select cell ccomp
+    lassign [box values] cx1 cy1 cx2 cy2
+    select clear
+    set cy [expr {($cy1 + $cy2) / 2}]
+    set nbnx [expr {$cx1 - 2.5}]
+    rect metal6 [expr {$nbnx - 1.0}] [expr {$cy - 1.0}] [expr {($cx1 + $cx2) / 2}] [expr {$cy + 1.0}]
+    rect metal5 [expr {$nbnx - 0.6}] [expr {$cy - 0.6}] [expr {$nbnx + 0.6}] [expr {$cy + 0.6}]
+    rect via5 [expr {$nbnx - 0.31}] [expr {$cy - 0.31}] [expr {$nbnx + 0.31}] [expr {$cy + 0.31}]
+    rect via4 [expr {$nbnx - 0.1}] [expr {$cy - 0.1}] [expr {$nbnx + 0.1}] [expr {$cy + 0.1}]
+    set avssx [expr {$cx2 - 1.0}]
+    rect via4 [expr {$avssx - 0.1}] [expr {$cy - 0.1}] [expr {$avssx + 0.1}] [expr {$cy + 0.1}]
+    set top [expr {max($top, $cy2 + 1.0)}]
+
+    # jumpers and ports
+    set x $xr
+    foreach net {replica mirror pdb tail} {
+        jumper $net $x
+        set x [expr {$x + 0.6}]
+    }
+    jumper avss $avssx
+    foreach net {avdd pd pctl vsw nbias avss} {
+        jumper $net $x 0 $top
+        set x [expr {$x + 0.6}]
+    }
+    jumper nbn $nbnx 0 $top
+    paint_tracks
+    foreach net {avdd avss pd pctl vsw nbias nbn} {pin $net}
+    puts "replica: [expr {$cx2 + 1.0}] x $top"
+}
+
+# Top level wires
+proc m4v {x y1 y2} {rect metal4 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.1}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.1}]}
+proc m4h {y x1 x2} {rect metal4 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.1}]}
+proc m5h {y x1 x2} {rect metal5 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]}
+proc m5v {x y1 y2} {rect metal5 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]}
+proc v4 {x y} {
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Place a cell with its lower left corner at x y
+proc place {cell name x y {orient 0}} {
+    box $x $y $x $y
+    if {$orient eq "0"} {getcell $cell} else {getcell $cell $orient}
+    identify $name
+    select clear
+}
+
+proc bounds {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
+
+# Centre of a port label of an instance
+proc at {name net} {
+    goto $name/$net
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+proc atx {name net} {return [lindex [at $name $net] 0]}
+
+proc shift {name dx dy} {
+    lassign [bounds $name] x1 y1
+    select cell $name
+    move to [snap [expr {$x1 + $dx}]] [snap [expr {$y1 + $dy}]]
+    select clear
+}
+
+# Label a top level port on a metal patch at x y
+proc port_at {net layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+    label $net FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# Ring: stages 0-2 over the spine, 3-5 turned by 180 degrees under it
+proc ring {} {
+    global floor hops
+    load ring -silent
+    edit
+    set ys 4.0
+    place stage s0 0 $ys
+    lassign [bounds s0] sx1 sy1 sx2 sy2
+    set width [expr {$sx2 - $sx1}]
+    set height [expr {$sy2 - $sy1}]
+    set step [expr {$width + $floor(gap)}]
+    place stage s1 $step $ys
+    place stage s2 [expr {2 * $step}] $ys
+
+    # spine hop as long as the in-row hops, averaged over the pair
+    set spanp [expr {[atx s1 inp] - [atx s0 outp]}]
+    set spann [expr {[atx s1 inn] - [atx s0 outn]}]
+    set depthp $floor(hop)
+    set depthn [expr {$floor(hop) + 0.6}]
+    set lengthp [expr {2 * $depthp + $spanp}]
+    set lengthn [expr {2 * $depthn + $spann}]
+    set ys [snap [expr {($lengthp + $lengthn) / 4}]]
+    foreach name {s0 s1 s2} {shift $name 0 [expr {$ys - 4.0}]}
+
+    # lower row, turned about the core centre
+    foreach k {3 4 5} {
+        place stage s$k [expr {1000 + 100 * $k}] [expr {-$ys - $height}] 180
+    }
+    shift s3 [expr {[atx s2 outp] - [atx s3 inp]}] 0
+    shift s4 [expr {[atx s1 outp] - [atx s4 inp]}] 0
+    shift s5 [expr {[atx s0 outp] - [atx s5 inp]}] 0
+    if {abs([atx s5 outp] - [atx s0 inp]) > 0.001} {error "stage 5 is not under stage 0"}
+
+    # converters beside their stages
+    foreach k {0 1 2} {
+        place converter c$k [expr {1000 + 100 * $k}] [expr {$ys + $height + $floor(converter)}]
+        shift c$k [expr {[atx s$k outp] - [atx c$k inp]}] 0
+        set j [expr {$k + 3}]
+        lassign [bounds c$k] cx1 cy1 cx2 cy2
+        place converter c$j [expr {1000 + 100 * $j}] [expr {-$cy2}] 180
+        shift c$j [expr {[atx s$j outp] - [atx c$j inp]}] 0
+    }
+    foreach k {0 1 2 3 4 5} {
+        foreach out {outp outn} in {inp inn} {
+            set x [atx s$k $out]
+            if {$k < 3} {m4v $x [expr {$ys + $height}] [expr {$ys + $height + $floor(converter)}]} \
+            else {m4v $x [expr {-$ys - $height}] [expr {-$ys - $height - $floor(converter)}]}
+        }
+    }
+    set hops {}
+
+    # in-row hops, each pair nested under the row, crossing two dummy stubs on avss
+    foreach {from to sign} {0 1 1 1 2 1 3 4 -1 4 5 -1} {
+        set edge [expr {$sign * $ys}]
+        set yp [expr {$sign * ($ys - $depthp)}]
+        set yn [expr {$sign * ($ys - $depthn)}]
+        foreach out {outp outn} in {inp inn} yh [list $yp $yn] {
+            set x1 [atx s$from $out]
+            set x2 [atx s$to $in]
+            m4v $x1 $edge $yh
+            m4h $yh $x1 $x2
+            m4v $x2 $yh $edge
+            lappend hops [list $from $to $out [expr {2 * abs($edge - $yh) + abs($x2 - $x1)}]]
+        }
+        set avssx [atx s$from avss]
+        set yd [expr {$sign * ($ys - 0.5)}]
+        set xa [expr {[atx s$from outp] + 0.6}]
+        set xb [expr {[atx s$to inp] - 0.6}]
+        m4v $avssx $edge $yd
+        v4 $avssx $yd
+        m5h $yd $avssx $xb
+        foreach x [list $xa $xb] {
+            m5v $x $yd [expr {$sign * ($ys - $depthn - 0.25)}]
+        }
+    }
+
+    # spine hop from stage 2 to 3, straight across pctl and nbn
+    foreach out {outp outn} in {inp inn} {
+        set x [atx s2 $out]
+        m4v $x $ys [expr {-$ys}]
+        lappend hops [list 2 3 $out [expr {2 * $ys}]]
+    }
+
+    # spine hop from stage 5 to 0, crossed: outp5 to inn0 in metal4, outn5 to inp0 over it in metal5
+    set xp [atx s5 outp]
+    set xn [atx s5 outn]
+    set ya 2.4
+    m4v $xp [expr {-$ys}] $ya
+    m4h $ya $xp $xn
+    m4v $xn $ya $ys
+    m4v $xn [expr {-$ys}] 1.8
+    v4 $xn 1.8
+    m5h 1.8 $xn $xp
+    m5v $xp 1.8 3.0
+    v4 $xp 3.0
+    m4v $xp 3.0 $ys
+    lappend hops [list 5 0 outp [expr {2 * $ys + abs($xn - $xp)}]] [list 5 0 outn [expr {2 * $ys + 1.2 + abs($xn - $xp)}]]
+
+    # replica beside the spine
+    lassign [bounds s2] x1 y1 x2 y2
+    lassign [bounds c2] cx1 cy1 cx2 cy2
+    set xr [expr {max($x2, $cx2) + $floor(replica)}]
+    place replica r 0 0
+    lassign [bounds r] rx1 ry1 rx2 ry2
+    shift r [expr {$xr - $rx1}] [expr {-($ry1 + $ry2) / 2}]
+
+    # spine
+    set left [expr {[atx s5 outp] - 1.0}]
+    foreach net {pctl nbn} y {0.3 -0.3} {
+        m5h $y $left [atx r $net]
+        v4 [atx r $net] $y
+        foreach k {0 1 2 3 4 5} {
+            set x [atx s$k $net]
+            set edge [expr {$k < 3 ? $ys : -$ys}]
+            m4v $x $edge $y
+            v4 $x $y
+        }
+    }
+
+    # supplies, power-down and converter bias on metal5 across each band, joined at the left
+    set trunk [expr {-4.0}]
+    set bands {}
+    set y [expr {$ys + 3.0}]
+    lappend bands [list $y {avdd avss pd} {s0 s1 s2 r}]
+    lappend bands [list [expr {-$y}] {avdd avss pd} {s3 s4 s5 r}]
+    lassign [bounds c0] cx1 cy1 cx2 cy2
+    set y [expr {$cy1 + 3.0}]
+    lappend bands [list $y {avdd avss pd pbias} {c0 c1 c2}]
+    lappend bands [list [expr {-$y}] {avdd avss pd pbias} {c3 c4 c5}]
+    set right [expr {[atx r avss] + 0.5}]
+    foreach band $bands {
+        lassign $band y nets cells
+        set i 0
+        foreach net $nets {
+            set yy [expr {$y + $i * 0.6 * ($y > 0 ? 1 : -1)}]
+            set tx [expr {$trunk - $i * 0.6}]
+            m5h $yy $tx $right
+            v4 $tx $yy
+            lappend trunks($net) $yy
+            set trunkx($net) $tx
+            foreach cell $cells {
+                if {[string match s* $cell] && $net eq "pd"} continue
+                v4 [atx $cell $net] $yy
+            }
+            incr i
+        }
+    }
+    foreach net [array names trunks] {
+        m4v $trunkx($net) [tcl::mathfunc::min {*}$trunks($net)] [tcl::mathfunc::max {*}$trunks($net)]
+    }
+
+    # ports in the order of the ring subcircuit
+    port_at avdd metal4 $trunkx(avdd) 0
+    port_at avss metal4 $trunkx(avss) 0
+    port_at pd metal4 $trunkx(pd) 0
+    port_at pctl metal5 [expr {$left + 1.0}] 0.3
+    port_at vsw metal4 {*}[at r vsw]
+    port_at nbias metal4 {*}[at r nbias]
+    port_at pbias metal4 $trunkx(pbias) [lindex $trunks(pbias) 0]
+    foreach k {0 1 2 3 4 5} {
+        port_at ph$k metal4 {*}[at c$k php]
+    }
+    foreach k {0 1 2 3 4 5} {
+        port_at ph[expr {$k + 6}] metal4 {*}[at c$k phn]
+    }
+    foreach hop $hops {puts "hop [lindex $hop 0] to [lindex $hop 1] [lindex $hop 2]: [format %.2f [lindex $hop 3]] um"}
+    lassign [bounds r] x1 y1 x2 y2
+    puts "ring: spine at +-$ys"
+}
+
 stage
 converter 30 29.4
+replica
+ring
 writeall force
 quit -noprompt

@@ -89,9 +89,7 @@ N 820 -300 940 -300 {lab=mirror}
 N 980 -400 980 -330 {lab=avdd}
 N 980 -330 980 -300 {lab=avdd}
 N 980 -270 980 70 {lab=nbn}
-N 780 100 780 130 {lab=amptail}
 N 780 130 780 170 {lab=amptail}
-N 980 100 980 130 {lab=amptail}
 N 980 130 980 170 {lab=amptail}
 N 780 170 980 170 {lab=amptail}
 N 880 170 880 220 {lab=amptail}
@@ -125,6 +123,8 @@ C {lab_pin.sym} 880 300 0 0 {name=l7 lab=avss}
 C {lab_pin.sym} 1080 -20 0 1 {name=l8 lab=avss}
 C {lab_pin.sym} 1360 0 0 1 {name=l9 lab=pd}
 C {lab_pin.sym} 1300 60 0 1 {name=l10 lab=avss}
+C {lab_pin.sym} 780 100 0 1 {name=l11 lab=avss}
+C {lab_pin.sym} 980 100 0 0 {name=l12 lab=avss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 1 {name=mdiode l=1u w=12.25u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=mtail l=1u w=8.75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=mon l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
