@@ -45,7 +45,9 @@ set floor(replica) 4.0
 # Grid
 set pitch 0.6
 set trackw 0.3
-set gap 0.5
+# Spacing of device bounds in a row: PMOS bounds already hold the well's margin
+set gap(sg13_lv_nmos) 0.3
+set gap(sg13_lv_pmos) 0.0
 
 proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -72,42 +74,76 @@ proc begin {cell} {
     set top 0
 }
 
-# Place one finger with its lower left corner at x y
-proc mos {name type w l x y gate left right} {
-    global pins
+# Place a device of nf fingers with its lower left corner at x y; returns its bounds, gate and columns
+proc mos {name type w l nf x y} {
     box $x $y $x $y
-    magic::gencell sg13g2::$type $name w $w l $l nf 1 topc 1 botc 0 viasrc 0 viadrn 0
+    if {$nf == 1} {
+        magic::gencell sg13g2::$type $name w $w l $l nf 1 topc 1 botc 0 viasrc 0 viadrn 0
+    } else {
+        magic::gencell sg13g2::$type $name w $w l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 conn_gates 1
+    }
     select cell $name
     set bounds [box values]
+    select clear
     goto $name/G
     lassign [box values] gx gy
-    goto $name/D
-    lassign [box values] dx dy
-    goto $name/S
-    lassign [box values] sx sy
-    set vy [expr {$dy - $w / 2.0 - 0.1}]
-    foreach cx [list $dx $sx] {
-        rect metal1 [expr {$cx - 0.15}] [expr {$vy - 0.15}] [expr {$cx + 0.15}] [expr {$dy}]
-        rect via1 [expr {$cx - 0.1}] [expr {$vy - 0.1}] [expr {$cx + 0.1}] [expr {$vy + 0.1}]
+    if {$nf == 1} {
+        goto $name/D
+        lassign [box values] dx dy
+        goto $name/S
+        lassign [box values] sx
+    } else {
+        goto $name/D0
+        lassign [box values] dx dy
+        goto $name/S1
+        lassign [box values] sx
     }
-    lappend pins [list $gate $gx $gy up] [list $left $dx $vy down] [list $right $sx $vy down]
-    select clear
-    return $bounds
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend columns [expr {$dx + $i * ($sx - $dx)}]
+    }
+    return [list $bounds $gx $gy $columns $dy]
 }
 
-# Place a row of fingers from x at y, each as {name type sizes gate left right}
-proc row {x y devices} {
-    global gap
+# Place a row of devices {name type sizes gate left right ?nf?} from x at y, or centred on centre
+proc row {x y devices {centre ""}} {
+    global gap pins
     set right $x
     set height 0
+    set placed {}
     foreach device $devices {
-        lassign $device name type sizes gate left side
+        lassign $device name type sizes gate left side nf
+        if {$nf eq ""} {set nf 1}
         lassign [finger $sizes] w l
-        lassign [mos $name $type $w $l $right $y $gate $left $side] x1 y1 x2 y2
-        set right [expr {$x2 + $gap}]
+        set info [mos $name $type $w $l $nf $right $y]
+        lassign [lindex $info 0] x1 y1 x2 y2
+        lappend placed [list $name $w $gate $left $side $info]
+        set right [expr {$x2 + $gap($type)}]
         set height [expr {max($height, $y2 - $y)}]
     }
-    return [list $x $y [expr {$right - $gap}] [expr {$y + $height}]]
+    set right [expr {$x2}]
+    set dx 0
+    if {$centre ne ""} {
+        set dx [snap [expr {$centre - ($x + $right) / 2}]]
+        foreach device $placed {shift [lindex $device 0] $dx 0}
+    }
+
+    # contact every column at its foot, drains and sources alternating
+    foreach device $placed {
+        lassign $device name w gate left side info
+        lassign $info bounds gx gy columns dy
+        set vy [expr {$dy - $w / 2.0 - 0.1}]
+        lappend pins [list $gate [expr {$gx + $dx}] $gy up]
+        set i 0
+        foreach cx $columns {
+            set cx [expr {$cx + $dx}]
+            rect metal1 [expr {$cx - 0.15}] [expr {$vy - 0.15}] [expr {$cx + 0.15}] [expr {$dy}]
+            rect via1 [expr {$cx - 0.1}] [expr {$vy - 0.1}] [expr {$cx + 0.1}] [expr {$vy + 0.1}]
+            lappend pins [list [expr {$i % 2 ? $side : $left}] $cx $vy down]
+            incr i
+        }
+    }
+    return [list [expr {$x + $dx}] $y [expr {$right + $dx}] [expr {$y + $height}]]
 }
 
 # Substrate or well tie along y, reached by a strap at its right end
@@ -213,88 +249,132 @@ proc well {x1 y1 x2 y2} {
     rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
 }
 
-# Stage: load, pair and tail rows, each between its drain and gate channels
+# Width of a row as the generator draws it
+proc rowwidth {devices} {
+    global gap
+    set width 0
+    foreach device $devices {
+        lassign $device name type sizes gate left side nf
+        if {$nf eq ""} {set nf 1}
+        lassign [finger $sizes] w l
+        set width [expr {$width + $gap($type) + $nf * ($l + 0.38) + 0.3}]
+        if {$type eq "sg13_lv_pmos"} {set width [expr {$width + 0.62}]}
+    }
+    return $width
+}
+
+# Stage: load, pair and tail rows centred on each other, each between its drain and gate channels
 proc stage {} {
-    global size pins tracks span pitch
+    global size pins tracks span
     begin stage
     array unset span
-    set x0 4.0
+    foreach key {tail pair diode source} {set $key $size(stage,$key)}
 
-    # loads
-    set y [channel sdn 0 {avss outp outn}]
-    set pins {}
-    set sizes $size(stage,source)
-    set diode $size(stage,diode)
-    set count [lindex $sizes 2]
+    set t [list [dummy dt1 sg13_lv_pmos $tail avdd]]
+    lappend t [list mtail sg13_lv_pmos $tail pctl tail avdd [lindex $tail 2]]
+    lappend t [dummy dt2 sg13_lv_pmos $tail avdd]
+
+    set count [lindex $source 2]
     set dcount [lindex $diode 2]
-    set left [concat [fingers msourcen sg13_lv_nmos $sizes nbn outn avss $count] \
+    set left [concat [fingers msourcen sg13_lv_nmos $source nbn outn avss $count] \
         [fingers mdioden sg13_lv_nmos $diode outn outn avss $dcount]]
-    set right [concat [fingers msourcep sg13_lv_nmos $sizes nbn outp avss $count] \
+    set right [concat [fingers msourcep sg13_lv_nmos $source nbn outp avss $count] \
         [fingers mdiodep sg13_lv_nmos $diode outp outp avss $dcount]]
-    set n [list [dummy dn1 sg13_lv_nmos $sizes avss]]
+    set n [list [dummy dn1 sg13_lv_nmos $source avss]]
     lappend n {*}[centroid $left [lreverse $right]]
-    lappend n [dummy dn2 sg13_lv_nmos $sizes avss]
-    lassign [row $x0 [expr {$y + 0.4}] $n] nx1 ny1 nx2 ny2
-    tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
-    set y [channel gn [expr {$ny2 + 0.7}] {outp outn nbn avss}]
-    straps $pins gn sdn
+    lappend n [dummy dn2 sg13_lv_nmos $source avss]
 
-    # input pair
-    set y [channel sdp2 [expr {$y + 0.3}] {tail outp outn}]
-    set pins {}
-    set pair $size(stage,pair)
     set count [lindex $pair 2]
     set p [list [dummy dp1 sg13_lv_pmos $pair tail]]
     lappend p {*}[centroid [fingers mpinp sg13_lv_pmos $pair inp outn tail $count] \
         [fingers mpinn sg13_lv_pmos $pair inn outp tail $count]]
     lappend p [dummy dp2 sg13_lv_pmos $pair tail]
-    lassign [row $x0 [expr {$y + 0.6}] $p] px1 py1 px2 py2
+
+    set widest [tcl::mathfunc::max [rowwidth $t] [rowwidth $n] [rowwidth $p]]
+    set centre [snap [expr {3.4 + $widest / 2}]]
+
+    # loads, with avss between the outputs
+    set y [channel sdn 0 {outp avss outn}]
+    set pins {}
+    lassign [row 0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
+    tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
+    set y [channel gn [expr {$ny2 + 0.7}] {outp avss outn nbn}]
+    straps $pins gn sdn
+
+    # input pair
+    set y [channel sdp2 [expr {$y + 0.3}] {outp tail outn}]
+    set pins {}
+    lassign [row 0 [expr {$y + 0.6}] $p $centre] px1 py1 px2 py2
     tap n tail $px1 [expr {$px2 + 0.6}] [expr {$py2 + 0.3}]
     well $px1 $py1 [expr {$px2 + 0.6}] [expr {$py2 + 0.66}]
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp inn tail}]
+    set y [channel gp2 [expr {$py2 + 1.1}] {inp tail inn}]
     straps $pins gp2 sdp2
 
     # tail
     set y [channel sdp1 [expr {$y + 1.0}] {avdd tail}]
     set pins {}
-    set tail $size(stage,tail)
-    set t [list [dummy dt1 sg13_lv_pmos $tail avdd]]
-    lappend t {*}[fingers mtail sg13_lv_pmos $tail pctl tail avdd [lindex $tail 2]]
-    lappend t [dummy dt2 sg13_lv_pmos $tail avdd]
-    lassign [row $x0 [expr {$y + 0.6}] $t] tx1 ty1 tx2 ty2
+    lassign [row 0 [expr {$y + 0.6}] $t $centre] tx1 ty1 tx2 ty2
     tap n avdd $tx1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.3}]
     well $tx1 $ty1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.66}]
     set y [channel gp1 [expr {$ty2 + 1.1}] {pctl avdd}]
     straps $pins gp1 sdp1
 
-    # jumpers and ports
+    # jumpers, with avss between each pair, and ports
     set xr [expr {max($nx2, $px2, $tx2) + 1.5}]
     set top [expr {$y + 0.3}]
     jumper inp 1.0 0 $top
-    jumper inn 1.6 0 $top
+    jumper avss 1.6 0 $top
+    jumper inn 2.2 0 $top
     jumper outn [expr {$xr + 0.6}] 0 $top
-    jumper outp [expr {$xr + 1.2}] 0 $top
-    set mid [expr {($x0 + $xr) / 2}]
-    jumper pctl [expr {$mid - 0.3}] 0 $top
-    jumper nbn [expr {$mid + 0.3}] 0 $top
-    jumper avdd [expr {$mid - 1.5}] 0 $top
-    jumper avss [expr {$mid + 1.5}] 0 $top
+    jumper avss [expr {$xr + 1.2}] 0 $top
+    jumper outp [expr {$xr + 1.8}] 0 $top
+    # pctl and nbn off the turning axis, so the turned copies fall between them
+    set axis [expr {($xr + 2.8) / 2}]
+    jumper pctl [expr {$axis - 0.9}] 0 $top
+    jumper nbn [expr {$axis - 0.3}] 0 $top
+    jumper avdd [expr {$axis - 2.1}] 0 $top
+    jumper avss [expr {$axis + 2.1}] 0 $top
     jumper tail [expr {$xr - 0.6}]
     paint_tracks
     foreach net {avdd avss inp inn pctl nbn outp outn} {pin $net}
     puts "stage: [expr {$xr + 2.4}] x $top"
 }
 
-# Converter: both comparators share the tail, pair and load rows
-proc converter {inpx innx} {
+# Converter: both comparators share the pair, load and tail rows, pairs nearest the stage
+proc converter {} {
     global size pins tracks span
     begin converter
     array unset span
-    set x0 4.0
+    set x0 1.0
     foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n} {set $key $size(converter,$key)}
 
+    # input pairs, each in the well of its own tail
+    set y [channel sdp2 0 {tailp mirp outp tailn mirn outn}]
+    set pins {}
+    set x $x0
+    set ybase [expr {$y + 0.6}]
+    set wells {}
+    foreach side {p n} first {inp inn} second {inn inp} {
+        set p [list [dummy dp${side}1 sg13_lv_pmos $pair tail$side]]
+        lappend p {*}[centroid [fingers min${side}1 sg13_lv_pmos $pair $first mir$side tail$side 2] \
+            [fingers min${side}2 sg13_lv_pmos $pair $second out$side tail$side 2]]
+        lappend p [dummy dp${side}2 sg13_lv_pmos $pair tail$side]
+        lassign [row $x $ybase $p] px1 py1 px2 py2
+        lappend wells [list tail$side $px1 $py1 $px2 $py2]
+        set x [expr {$px2 + 3.0}]
+    }
+    set pairs [expr {$x - 3.0}]
+    set py2 [tcl::mathfunc::max [lindex $wells 0 4] [lindex $wells 1 4]]
+    foreach well $wells {
+        lassign $well net wx1 wy1 wx2
+        tap n $net $wx1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.3}]
+        well $wx1 $wy1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.66}]
+    }
+    set y [channel gp2 [expr {$py2 + 1.1}] {inp tailp inn tailn}]
+    straps $pins gp2 sdp2
+
     # loads, power-down pulls and inverter pulldowns
-    set y [channel sdn 0 {avss mirp outp mirn outn bufp php bufn phn}]
+    set y [channel sdn [expr {$y + 1.0}] {avss mirp outp mirn outn bufp php bufn phn}]
     set pins {}
     set n [list [dummy dn1 sg13_lv_nmos $mirror avss]]
     foreach side {p n} {
@@ -314,37 +394,15 @@ proc converter {inpx innx} {
     set y [channel gn [expr {$ny2 + 0.7}] {mirp mirn pd outp outn bufp bufn avss}]
     straps $pins gn sdn
 
-    # input pairs, each in the well of its own tail
-    set y [channel sdp2 [expr {$y + 0.3}] {tailp tailn mirp outp mirn outn}]
-    set pins {}
-    set x $x0
-    set ybase [expr {$y + 0.6}]
-    set wells {}
-    foreach side {p n} first {inp inn} second {inn inp} {
-        set p [list [dummy dp${side}1 sg13_lv_pmos $pair tail$side]]
-        lappend p {*}[centroid [fingers min${side}1 sg13_lv_pmos $pair $first mir$side tail$side 2] \
-            [fingers min${side}2 sg13_lv_pmos $pair $second out$side tail$side 2]]
-        lappend p [dummy dp${side}2 sg13_lv_pmos $pair tail$side]
-        lassign [row $x $ybase $p] px1 py1 px2 py2
-        lappend wells [list tail$side $px1 $py1 $px2 $py2]
-        set x [expr {$px2 + 3.0}]
-    }
-    set py2 [tcl::mathfunc::max [lindex $wells 0 4] [lindex $wells 1 4]]
-    foreach well $wells {
-        lassign $well net wx1 wy1 wx2
-        tap n $net $wx1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.3}]
-        well $wx1 $wy1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.66}]
-    }
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp inn tailp tailn}]
-    straps $pins gp2 sdp2
-
     # tails and inverter pullups
     set y [channel sdp1 [expr {$y + 1.0}] {avdd tailp tailn bufp php bufn phn}]
     set pins {}
+    set count [expr {[lindex $tail 2] / 2}]
     set t [list [dummy dt1 sg13_lv_pmos $tail avdd]]
-    lappend t {*}[fingers mtailp sg13_lv_pmos $tail pbias tailp avdd 2]
-    lappend t {*}[fingers mtailn sg13_lv_pmos $tail pbias tailn avdd 4]
-    lappend t {*}[fingers mtailp sg13_lv_pmos $tail pbias tailp avdd 2 3]
+    lappend t [list mtailp1 sg13_lv_pmos $tail pbias tailp avdd $count]
+    lappend t [list mtailn1 sg13_lv_pmos $tail pbias tailn avdd $count]
+    lappend t [list mtailn2 sg13_lv_pmos $tail pbias tailn avdd $count]
+    lappend t [list mtailp2 sg13_lv_pmos $tail pbias tailp avdd $count]
     foreach side {p n} {
         lappend t [list minv${side}1p sg13_lv_pmos [finger $inv1p] out$side buf$side avdd]
         lappend t [list minv${side}2p sg13_lv_pmos [finger $inv2p] buf$side ph$side avdd]
@@ -356,25 +414,24 @@ proc converter {inpx innx} {
     set y [channel gp1 [expr {$ty2 + 1.1}] {pbias outp outn bufp bufn avdd}]
     straps $pins gp1 sdp1
 
-    # jumpers and ports
+    # inputs at the right edge, as the stage's outputs; the other jumpers over the rows
     set top [expr {$y + 0.3}]
-    jumper inp $inpx 0 $top
-    jumper inn $innx 0 $top
-    set xr [expr {max($nx2, $x, $tx2) + 1.0}]
-    set x [expr {$xr}]
-    foreach net {mirp mirn outp outn bufp bufn tailp tailn} {
-        jumper $net $x
-        set x [expr {$x + 0.6}]
-    }
-    set mid [expr {($x0 + $xr) / 2}]
-    set x [expr {$mid - 2.1}]
-    foreach net {avdd avss pd pbias php phn} {
-        jumper $net $x 0 $top
-        set x [expr {$x + 0.6}]
+    set xr [expr {max($nx2, $pairs, $tx2) + 1.0}]
+    jumper inn [expr {$xr + 0.6}] 0 [expr {$tracks(gp2,inn) + 0.15}]
+    jumper avss [expr {$xr + 1.2}] 0 $top
+    jumper inp [expr {$xr + 1.8}] 0 [expr {$tracks(gp2,inp) + 0.15}]
+    set x [expr {$x0 + 1.0}]
+    foreach net {mirp mirn outp outn bufp bufn tailp tailn php avdd avss pd pbias phn} {
+        if {$net in {php avdd avss pd pbias phn}} {
+            jumper $net $x 0 $top
+        } else {
+            jumper $net $x
+        }
+        set x [expr {$x + 1.2}]
     }
     paint_tracks
     foreach net {avdd avss pd pbias inp inn php phn} {pin $net}
-    puts "converter: [expr {$x + 1.0}] x $top"
+    puts "converter: [expr {$xr + 2.4}] x $top"
 }
 
 # Replica: the stage's rows, the nbn amplifier and its capacitor
@@ -610,17 +667,21 @@ proc ring {} {
     # spine hop from stage 5 to 0, crossed: outp5 to inn0 in metal4, outn5 to inp0 over it in metal5
     set xp [atx s5 outp]
     set xn [atx s5 outn]
-    set ya 2.4
+    set yb [expr {$ys - 1.75}]
+    set ya [expr {$ys - 1.15}]
+    set yc [expr {$ys - 0.55}]
     m4v $xp [expr {-$ys}] $ya
     m4h $ya $xp $xn
     m4v $xn $ya $ys
-    m4v $xn [expr {-$ys}] 1.8
-    v4 $xn 1.8
-    m5h 1.8 $xn $xp
-    m5v $xp 1.8 3.0
-    v4 $xp 3.0
-    m4v $xp 3.0 $ys
-    lappend hops [list 5 0 outp [expr {2 * $ys + abs($xn - $xp)}]] [list 5 0 outn [expr {2 * $ys + 1.2 + abs($xn - $xp)}]]
+    m4v $xn [expr {-$ys}] $yb
+    v4 $xn $yb
+    m5h $yb $xn $xp
+    m5v $xp $yb $yc
+    v4 $xp $yc
+    m4v $xp $yc $ys
+    foreach out {outp outn} {
+        lappend hops [list 5 0 $out [expr {2 * $ys + abs($xn - $xp)}]]
+    }
 
     # replica beside the spine
     lassign [bounds s2] x1 y1 x2 y2
@@ -695,7 +756,7 @@ proc ring {} {
 }
 
 stage
-converter 30 29.4
+converter
 replica
 ring
 writeall force
