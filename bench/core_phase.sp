@@ -55,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* search the control current for 800 MHz
+* search the control current for 800 MHz; double it while the ring is too slow to count
 set current = 56e-6
 set lastcurrent = 0
 set lastfreq = 0
@@ -74,7 +74,7 @@ foreach step 1 2 3 4
   let present = $current
   let previous = $lastcurrent
   let previousfreq = $lastfreq
-  let next = present
+  let next = present * 2
   if freq > 0
     let next = present * 800e6 / freq
     if previousfreq > 0 and abs(freq - previousfreq) > 1e6

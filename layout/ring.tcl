@@ -293,21 +293,21 @@ proc stage {} {
     set widest [tcl::mathfunc::max [rowwidth $t] [rowwidth $n] [rowwidth $p]]
     set centre [snap [expr {3.4 + $widest / 2}]]
 
-    # loads, with avss between the outputs
-    set y [channel sdn 0 {outp avss outn}]
+    # loads; an empty track keeps the outputs apart, as a grounded one would load them
+    set y [channel sdn 0 {avss outp - outn}]
     set pins {}
     lassign [row 0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
-    set y [channel gn [expr {$ny2 + 0.7}] {outp avss outn nbn}]
+    set y [channel gn [expr {$ny2 + 0.7}] {outp - outn nbn avss}]
     straps $pins gn sdn
 
     # input pair
-    set y [channel sdp2 [expr {$y + 0.3}] {outp tail outn}]
+    set y [channel sdp2 [expr {$y + 0.3}] {tail outp - outn}]
     set pins {}
     lassign [row 0 [expr {$y + 0.6}] $p $centre] px1 py1 px2 py2
     tap n tail $px1 [expr {$px2 + 0.6}] [expr {$py2 + 0.3}]
     well $px1 $py1 [expr {$px2 + 0.6}] [expr {$py2 + 0.66}]
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp tail inn}]
+    set y [channel gp2 [expr {$py2 + 1.1}] {inp - inn tail}]
     straps $pins gp2 sdp2
 
     # tail
@@ -319,14 +319,12 @@ proc stage {} {
     set y [channel gp1 [expr {$ty2 + 1.1}] {pctl avdd}]
     straps $pins gp1 sdp1
 
-    # jumpers, with avss between each pair, and ports
+    # jumpers and ports
     set xr [expr {max($nx2, $px2, $tx2) + 1.5}]
     set top [expr {$y + 0.3}]
     jumper inp 1.0 0 $top
-    jumper avss 1.6 0 $top
     jumper inn 2.2 0 $top
     jumper outn [expr {$xr + 0.6}] 0 $top
-    jumper avss [expr {$xr + 1.2}] 0 $top
     jumper outp [expr {$xr + 1.8}] 0 $top
     # pctl and nbn off the turning axis, so the turned copies fall between them
     set axis [expr {($xr + 2.8) / 2}]
@@ -370,7 +368,7 @@ proc converter {} {
         tap n $net $wx1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.3}]
         well $wx1 $wy1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.66}]
     }
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp tailp inn tailn}]
+    set y [channel gp2 [expr {$py2 + 1.1}] {inp tailp - inn tailn}]
     straps $pins gp2 sdp2
 
     # loads, power-down pulls and inverter pulldowns
@@ -418,7 +416,6 @@ proc converter {} {
     set top [expr {$y + 0.3}]
     set xr [expr {max($nx2, $pairs, $tx2) + 1.0}]
     jumper inn [expr {$xr + 0.6}] 0 [expr {$tracks(gp2,inn) + 0.15}]
-    jumper avss [expr {$xr + 1.2}] 0 $top
     jumper inp [expr {$xr + 1.8}] 0 [expr {$tracks(gp2,inp) + 0.15}]
     set x [expr {$x0 + 1.0}]
     foreach net {mirp mirn outp outn bufp bufn tailp tailn php avdd avss pd pbias phn} {
