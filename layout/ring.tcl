@@ -37,7 +37,7 @@ set size(converter,inv2p)  {1.5 0.13 1}
 set size(converter,inv2n)  {0.5 0.13 1}
 
 # Core floorplan (um): gap between stages in a row, depth of the in-row hops
-set floor(gap) 2.0
+set floor(gap) 3.0
 set floor(hop) 1.2
 set floor(converter) 1.0
 set floor(replica) 4.0
@@ -294,20 +294,20 @@ proc stage {} {
     set centre [snap [expr {3.4 + $widest / 2}]]
 
     # loads; an empty track keeps the outputs apart, as a grounded one would load them
-    set y [channel sdn 0 {avss outp - outn}]
+    set y [channel sdn 0 {avss - outp - outn}]
     set pins {}
     lassign [row 0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
-    set y [channel gn [expr {$ny2 + 0.7}] {outp - outn nbn avss}]
+    set y [channel gn [expr {$ny2 + 0.7}] {outp - outn - nbn avss}]
     straps $pins gn sdn
 
     # input pair
-    set y [channel sdp2 [expr {$y + 0.3}] {tail outp - outn}]
+    set y [channel sdp2 [expr {$y + 0.3}] {tail - outp - outn}]
     set pins {}
     lassign [row 0 [expr {$y + 0.6}] $p $centre] px1 py1 px2 py2
     tap n tail $px1 [expr {$px2 + 0.6}] [expr {$py2 + 0.3}]
     well $px1 $py1 [expr {$px2 + 0.6}] [expr {$py2 + 0.66}]
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp - inn tail}]
+    set y [channel gp2 [expr {$py2 + 1.1}] {inp - inn - tail}]
     straps $pins gp2 sdp2
 
     # tail
@@ -372,7 +372,7 @@ proc converter {} {
     straps $pins gp2 sdp2
 
     # loads, power-down pulls and inverter pulldowns
-    set y [channel sdn [expr {$y + 1.0}] {avss mirp outp mirn outn bufp php bufn phn}]
+    set y [channel sdn [expr {$y + 1.0}] {avss - mirp outp - mirn outn - bufp - php - bufn - phn}]
     set pins {}
     set n [list [dummy dn1 sg13_lv_nmos $mirror avss]]
     foreach side {p n} {
@@ -389,11 +389,11 @@ proc converter {} {
     lappend n [dummy dn2 sg13_lv_nmos $mirror avss]
     lassign [row $x0 [expr {$y + 0.4}] $n] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
-    set y [channel gn [expr {$ny2 + 0.7}] {mirp mirn pd outp outn bufp bufn avss}]
+    set y [channel gn [expr {$ny2 + 0.7}] {mirp - mirn - pd - outp - outn - bufp - bufn avss}]
     straps $pins gn sdn
 
     # tails and inverter pullups
-    set y [channel sdp1 [expr {$y + 1.0}] {avdd tailp tailn bufp php bufn phn}]
+    set y [channel sdp1 [expr {$y + 1.0}] {avdd tailp tailn - bufp - php - bufn - phn}]
     set pins {}
     set count [expr {[lindex $tail 2] / 2}]
     set t [list [dummy dt1 sg13_lv_pmos $tail avdd]]
@@ -409,7 +409,7 @@ proc converter {} {
     lassign [row $x0 [expr {$y + 0.6}] $t] tx1 ty1 tx2 ty2
     tap n avdd $tx1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.3}]
     well $tx1 $ty1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.66}]
-    set y [channel gp1 [expr {$ty2 + 1.1}] {pbias outp outn bufp bufn avdd}]
+    set y [channel gp1 [expr {$ty2 + 1.1}] {pbias - outp - outn - bufp - bufn - avdd}]
     straps $pins gp1 sdp1
 
     # inputs at the right edge, as the stage's outputs; the other jumpers over the rows
@@ -592,14 +592,15 @@ proc ring {} {
     place stage s1 $step $ys
     place stage s2 [expr {2 * $step}] $ys
 
-    # spine hop as long as the in-row hops, averaged over the pair
+    # every hop as long as the outer wire of an in-row pair; the inner one gains a loop between the stages
     set spanp [expr {[atx s1 inp] - [atx s0 outp]}]
     set spann [expr {[atx s1 inn] - [atx s0 outn]}]
     set depthp $floor(hop)
     set depthn [expr {$floor(hop) + 0.6}]
-    set lengthp [expr {2 * $depthp + $spanp}]
-    set lengthn [expr {2 * $depthn + $spann}]
-    set ys [snap [expr {($lengthp + $lengthn) / 4}]]
+    set length [expr {2 * $depthn + $spann}]
+    set loop [snap [expr {($length - 2 * $depthp - $spanp) / 2}]]
+    set jog [expr {[atx s0 inn] - [atx s0 inp]}]
+    set ys [snap [expr {($length - $jog) / 2}]]
     foreach name {s0 s1 s2} {shift $name 0 [expr {$ys - 4.0}]}
 
     # lower row, turned about the core centre
@@ -629,36 +630,48 @@ proc ring {} {
     }
     set hops {}
 
-    # in-row hops, each pair nested under the row, crossing two dummy stubs on avss
+    # in-row hops nested under the row; each wire crosses two stubs of the nearer spine line
     foreach {from to sign} {0 1 1 1 2 1 3 4 -1 4 5 -1} {
         set edge [expr {$sign * $ys}]
         set yp [expr {$sign * ($ys - $depthp)}]
         set yn [expr {$sign * ($ys - $depthn)}]
-        foreach out {outp outn} in {inp inn} yh [list $yp $yn] {
-            set x1 [atx s$from $out]
-            set x2 [atx s$to $in]
-            m4v $x1 $edge $yh
-            m4h $yh $x1 $x2
-            m4v $x2 $yh $edge
-            lappend hops [list $from $to $out [expr {2 * abs($edge - $yh) + abs($x2 - $x1)}]]
-        }
-        set avssx [atx s$from avss]
-        set yd [expr {$sign * ($ys - 0.5)}]
-        set xa [expr {[atx s$from outp] + 0.6}]
-        set xb [expr {[atx s$to inp] - 0.6}]
-        m4v $avssx $edge $yd
-        v4 $avssx $yd
-        m5h $yd $avssx $xb
-        foreach x [list $xa $xb] {
-            m5v $x $yd [expr {$sign * ($ys - $depthn - 0.25)}]
+        set x1 [atx s$from outn]
+        set x2 [atx s$to inn]
+        m4v $x1 $edge $yn
+        m4h $yn $x1 $x2
+        m4v $x2 $yn $edge
+        lappend hops [list $from $to outn [expr {2 * $depthn + abs($x2 - $x1)}]]
+        set x1 [atx s$from outp]
+        set x2 [atx s$to inp]
+        set way [expr {$x2 > $x1 ? 1 : -1}]
+        set xa [expr {$x1 + $way * 1.1}]
+        set xb [expr {$x1 + $way * 2.2}]
+        set top [expr {$yp + $sign * $loop}]
+        m4v $x1 $edge $yp
+        m4h $yp $x1 $xa
+        m4v $xa $yp $top
+        m4h $top $xa $xb
+        m4v $xb $top $yp
+        m4h $yp $xb $x2
+        m4v $x2 $yp $edge
+        lappend hops [list $from $to outp [expr {2 * $depthp + 2 * $loop + abs($x2 - $x1)}]]
+        set spine [expr {$sign * 0.3}]
+        foreach x [list [expr {$x1 + $way * 0.5}] [expr {$x2 - $way * 0.5}]] {
+            m5v $x [expr {$sign * ($ys - 0.6)}] $spine
         }
     }
 
-    # spine hop from stage 2 to 3, straight across pctl and nbn
-    foreach out {outp outn} in {inp inn} {
+    # spine hop from stage 2 to 3 across pctl and nbn, with a jog as long as the crossing below
+    set y1 [expr {$ys - 1.15}]
+    foreach out {outp outn} {
         set x [atx s2 $out]
-        m4v $x $ys [expr {-$ys}]
-        lappend hops [list 2 3 $out [expr {2 * $ys}]]
+        set xj [expr {$x + $jog / 2}]
+        m4v $x $ys $y1
+        m4h $y1 $x $xj
+        m4v $xj $y1 [expr {-$y1}]
+        m4h [expr {-$y1}] $xj $x
+        m4v $x [expr {-$y1}] [expr {-$ys}]
+        lappend hops [list 2 3 $out [expr {2 * $ys + $jog}]]
     }
 
     # spine hop from stage 5 to 0, crossed: outp5 to inn0 in metal4, outn5 to inp0 over it in metal5
