@@ -58,9 +58,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Width of one finger, which must fall on the 10 nm grid
 proc finger {sizes} {
     lassign $sizes width length fingers
-    return [list [snap [expr {double($width) / $fingers}]] $length $fingers]
+    set w [expr {round(100.0 * $width / $fingers) / 100.0}]
+    if {abs($w * $fingers - $width) > 1e-6} {
+        error "$width um in $fingers fingers is off the 10 nm grid"
+    }
+    return [list $w $length $fingers]
 }
 
 # Cell state
@@ -274,14 +279,18 @@ proc stage {} {
     lappend t [list mtail sg13_lv_pmos $tail pctl tail avdd [lindex $tail 2]]
     lappend t [dummy dt2 sg13_lv_pmos $tail avdd]
 
-    set count [lindex $source 2]
-    set dcount [lindex $diode 2]
-    set left [concat [fingers msourcen sg13_lv_nmos $source nbn outn avss $count] \
-        [fingers mdioden sg13_lv_nmos $diode outn outn avss $dcount]]
-    set right [concat [fingers msourcep sg13_lv_nmos $source nbn outp avss $count] \
-        [fingers mdiodep sg13_lv_nmos $diode outp outp avss $dcount]]
+    # loads mirrored about the row centre: Sn Dn Dp Sp, then Sp Dp Dn Sn
+    set count [expr {[lindex $source 2] / 2}]
+    set dcount [expr {[lindex $diode 2] / 2}]
     set n [list [dummy dn1 sg13_lv_nmos $source avss]]
-    lappend n {*}[centroid $left [lreverse $right]]
+    foreach first [list 1 [expr {$count + 1}]] dfirst [list 1 [expr {$dcount + 1}]] order {1 -1} {
+        set half [concat [fingers msourcen sg13_lv_nmos $source nbn outn avss $count $first] \
+            [fingers mdioden sg13_lv_nmos $diode outn outn avss $dcount $dfirst] \
+            [fingers mdiodep sg13_lv_nmos $diode outp outp avss $dcount $dfirst] \
+            [fingers msourcep sg13_lv_nmos $source nbn outp avss $count $first]]
+        if {$order < 0} {set half [lreverse $half]}
+        lappend n {*}$half
+    }
     lappend n [dummy dn2 sg13_lv_nmos $source avss]
 
     set count [lindex $pair 2]
