@@ -5,7 +5,7 @@ units microns
 snap internal
 drc off
 
-# Stage sizes (um, total width and fingers)
+# Stage sizes as width, length and fingers (um)
 set size(stage,tail)   {17.5 1 10}
 set size(stage,pair)   {4 0.13 2}
 set size(stage,diode)  {0.6 0.3 2}
@@ -26,7 +26,7 @@ set size(replica,pctloff) {2 0.13 1}
 set size(replica,nbnoff) {1 0.13 1}
 set size(replica,cap)    {18 18}
 
-# Converter sizes, each comparator
+# Converter sizes for each comparator
 set size(converter,tail)   {24 1 4}
 set size(converter,pair)   {2 0.13 2}
 set size(converter,mirror) {1 0.3 2}
@@ -36,16 +36,16 @@ set size(converter,inv1n)  {1 0.3 1}
 set size(converter,inv2p)  {1.5 0.13 1}
 set size(converter,inv2n)  {0.5 0.13 1}
 
-# Core floorplan (um): gap between stages in a row, depth of the in-row hops
+# Floorplan (um)
 set floor(gap) 3.0
 set floor(hop) 1.2
 set floor(converter) 1.0
 set floor(replica) 4.0
 
-# Grid
+# Routing grid (um)
 set pitch 0.6
 set trackw 0.3
-# Spacing of device bounds in a row: PMOS bounds already hold the well's margin
+# Space between device bounds in a row. PMOS bounds already hold the well margin.
 set gap(sg13_lv_nmos) 0.3
 set gap(sg13_lv_pmos) 0.0
 
@@ -58,7 +58,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Width of one finger, which must fall on the 10 nm grid
+# Split a width into fingers on the 10 nm grid
 proc finger {sizes} {
     lassign $sizes width length fingers
     set w [expr {round(100.0 * $width / $fingers) / 100.0}]
@@ -68,7 +68,7 @@ proc finger {sizes} {
     return [list $w $length $fingers]
 }
 
-# Cell state
+# Start a cell
 proc begin {cell} {
     global pins tracks jumpers top
     load $cell -silent
@@ -79,13 +79,14 @@ proc begin {cell} {
     set top 0
 }
 
-# Place a device of nf fingers with its lower left corner at x y; returns its bounds, gate and columns
-proc mos {name type w l nf x y} {
+# Place a device of nf fingers at its lower left corner
+proc mos {name type w l nf x y {flip 0}} {
     box $x $y $x $y
+    set contacts [expr {$flip ? "topc 0 botc 1" : "topc 1 botc 0"}]
     if {$nf == 1} {
-        magic::gencell sg13g2::$type $name w $w l $l nf 1 topc 1 botc 0 viasrc 0 viadrn 0
+        magic::gencell sg13g2::$type $name w $w l $l nf 1 {*}$contacts viasrc 0 viadrn 0
     } else {
-        magic::gencell sg13g2::$type $name w $w l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 conn_gates 1
+        magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$contacts viasrc 0 viadrn 0 conn_gates 1
     }
     select cell $name
     set bounds [box values]
@@ -110,8 +111,8 @@ proc mos {name type w l nf x y} {
     return [list $bounds $gx $gy $columns $dy]
 }
 
-# Place a row of devices {name type sizes gate left right ?nf?} from x at y, or centred on centre
-proc row {x y devices {centre ""}} {
+# Place a row of devices from x at y, or centred on centre; a flipped row has its gates below
+proc row {x y devices {centre ""} {flip 0}} {
     global gap pins
     set right $x
     set height 0
@@ -120,7 +121,7 @@ proc row {x y devices {centre ""}} {
         lassign $device name type sizes gate left side nf
         if {$nf eq ""} {set nf 1}
         lassign [finger $sizes] w l
-        set info [mos $name $type $w $l $nf $right $y]
+        set info [mos $name $type $w $l $nf $right $y $flip]
         lassign [lindex $info 0] x1 y1 x2 y2
         lappend placed [list $name $w $gate $left $side $info]
         set right [expr {$x2 + $gap($type)}]
@@ -133,25 +134,34 @@ proc row {x y devices {centre ""}} {
         foreach device $placed {shift [lindex $device 0] $dx 0}
     }
 
-    # contact every column at its foot, drains and sources alternating
+    # contact each column at its foot
     foreach device $placed {
         lassign $device name w gate left side info
         lassign $info bounds gx gy columns dy
-        set vy [expr {$dy - $w / 2.0 - 0.1}]
-        lappend pins [list $gate [expr {$gx + $dx}] $gy up]
+        if {$flip} {
+            set vy [expr {$dy + $w / 2.0 + 0.1}]
+            set pad [list $dy [expr {$vy + 0.15}]]
+            lappend pins [list $gate [expr {$gx + $dx}] $gy down]
+            set way up
+        } else {
+            set vy [expr {$dy - $w / 2.0 - 0.1}]
+            set pad [list [expr {$vy - 0.15}] $dy]
+            lappend pins [list $gate [expr {$gx + $dx}] $gy up]
+            set way down
+        }
         set i 0
         foreach cx $columns {
             set cx [expr {$cx + $dx}]
-            rect metal1 [expr {$cx - 0.15}] [expr {$vy - 0.15}] [expr {$cx + 0.15}] [expr {$dy}]
+            rect metal1 [expr {$cx - 0.15}] [lindex $pad 0] [expr {$cx + 0.15}] [lindex $pad 1]
             rect via1 [expr {$cx - 0.1}] [expr {$vy - 0.1}] [expr {$cx + 0.1}] [expr {$vy + 0.1}]
-            lappend pins [list [expr {$i % 2 ? $side : $left}] $cx $vy down]
+            lappend pins [list [expr {$i % 2 ? $side : $left}] $cx $vy $way]
             incr i
         }
     }
     return [list [expr {$x + $dx}] $y [expr {$right + $dx}] [expr {$y + $height}]]
 }
 
-# Substrate or well tie along y, reached by a strap at its right end
+# Draw a substrate or well tie with a strap at its right end
 proc tap {kind net x1 x2 y} {
     global pins
     if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
@@ -164,7 +174,7 @@ proc tap {kind net x1 x2 y} {
     lappend pins [list $net $sx $sy up]
 }
 
-# Tracks of a channel from y upward, one net each
+# Allocate a channel's tracks upward from y
 proc channel {name y nets} {
     global tracks pitch
     set i 0
@@ -175,7 +185,7 @@ proc channel {name y nets} {
     return [expr {$y + 0.3 + $i * $pitch}]
 }
 
-# Strap every pin to its net's track in the channel above or below
+# Strap each pin to its track in the channel above or below
 proc straps {pinlist above below} {
     global tracks span
     foreach pin $pinlist {
@@ -191,7 +201,7 @@ proc straps {pinlist above below} {
     }
 }
 
-# Jumper of a net in metal4 at x, over all its tracks or from y1 to y2
+# Join a net's tracks with a metal4 jumper at x
 proc jumper {net x {y1 ""} {y2 ""}} {
     global tracks span jumpers
     set ys {}
@@ -207,15 +217,16 @@ proc jumper {net x {y1 ""} {y2 ""}} {
     set jumpers($net) [list $x $y1 $y2]
 }
 
-# Paint every track over the span of its straps and jumpers
+# Paint each track over its straps and jumpers
 proc paint_tracks {} {
     global tracks span trackw
     foreach key [array names tracks] {
         if {![info exists span($key)]} continue
         set xs $span($key)
         set y $tracks($key)
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - $trackw / 2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + $trackw / 2}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.5)}]
+        rect metal3 $x1 [expr {$y - $trackw / 2}] $x2 [expr {$y + $trackw / 2}]
     }
 }
 
@@ -229,7 +240,7 @@ proc pin {net {layer metal4}} {
     port make
 }
 
-# Fingers of one device, named NAME1..NAMEn
+# List the fingers of one device
 proc fingers {name type sizes gate left right count {first 1}} {
     set list {}
     for {set i $first} {$i < $first + $count} {incr i} {
@@ -238,23 +249,24 @@ proc fingers {name type sizes gate left right count {first 1}} {
     return $list
 }
 
+# Tie a dummy's gate, drain and source to one net
 proc dummy {name type sizes net} {
     lassign [finger $sizes] w l
     return [list $name $type [list $w $l 1] $net $net $net]
 }
 
-# Fingers in common-centroid order, as A B B A
+# Order fingers as A B B A
 proc centroid {a b} {
     set half [expr {[llength $a] / 2}]
     return [concat [lrange $a 0 $half-1] [lrange $b 0 end] [lrange $a $half end]]
 }
 
-# Nwell over a row and its tie
+# Draw the nwell around a row and its tie
 proc well {x1 y1 x2 y2} {
     rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
 }
 
-# Width of a row as the generator draws it
+# Estimate a row's width as the generator draws it
 proc rowwidth {devices} {
     global gap
     set width 0
@@ -268,7 +280,7 @@ proc rowwidth {devices} {
     return $width
 }
 
-# Stage: load, pair and tail rows centred on each other, each between its drain and gate channels
+# Stage with its load, pair and tail rows centred on each other
 proc stage {} {
     global size pins tracks span
     begin stage
@@ -279,7 +291,7 @@ proc stage {} {
     lappend t [list mtail sg13_lv_pmos $tail pctl tail avdd [lindex $tail 2]]
     lappend t [dummy dt2 sg13_lv_pmos $tail avdd]
 
-    # loads mirrored about the row centre: Sn Dn Dp Sp, then Sp Dp Dn Sn
+    # mirror the loads about the row centre (Sn Dn Dp Sp Sp Dp Dn Sn)
     set count [expr {[lindex $source 2] / 2}]
     set dcount [expr {[lindex $diode 2] / 2}]
     set n [list [dummy dn1 sg13_lv_nmos $source avss]]
@@ -302,7 +314,7 @@ proc stage {} {
     set widest [tcl::mathfunc::max [rowwidth $t] [rowwidth $n] [rowwidth $p]]
     set centre [snap [expr {3.4 + $widest / 2}]]
 
-    # loads; an empty track keeps the outputs apart, as a grounded one would load them
+    # draw the loads. Empty tracks keep the outputs apart, because a grounded track between them would load them.
     set y [channel sdn 0 {avss - outp - outn}]
     set pins {}
     lassign [row 0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
@@ -310,7 +322,7 @@ proc stage {} {
     set y [channel gn [expr {$ny2 + 0.7}] {outp - outn - nbn avss}]
     straps $pins gn sdn
 
-    # input pair
+    # draw the input pair
     set y [channel sdp2 [expr {$y + 0.3}] {tail - outp - outn}]
     set pins {}
     lassign [row 0 [expr {$y + 0.6}] $p $centre] px1 py1 px2 py2
@@ -319,7 +331,7 @@ proc stage {} {
     set y [channel gp2 [expr {$py2 + 1.1}] {inp - inn - tail}]
     straps $pins gp2 sdp2
 
-    # tail
+    # draw the tail
     set y [channel sdp1 [expr {$y + 1.0}] {avdd tail}]
     set pins {}
     lassign [row 0 [expr {$y + 0.6}] $t $centre] tx1 ty1 tx2 ty2
@@ -328,14 +340,14 @@ proc stage {} {
     set y [channel gp1 [expr {$ty2 + 1.1}] {pctl avdd}]
     straps $pins gp1 sdp1
 
-    # jumpers and ports
+    # add jumpers and ports
     set xr [expr {max($nx2, $px2, $tx2) + 1.5}]
     set top [expr {$y + 0.3}]
     jumper inp 1.0 0 $top
     jumper inn 2.2 0 $top
     jumper outn [expr {$xr + 0.6}] 0 $top
     jumper outp [expr {$xr + 1.8}] 0 $top
-    # pctl and nbn off the turning axis, so the turned copies fall between them
+    # keep pctl and nbn off the turning axis, so the turned stages miss them
     set axis [expr {($xr + 2.8) / 2}]
     jumper pctl [expr {$axis - 0.9}] 0 $top
     jumper nbn [expr {$axis - 0.3}] 0 $top
@@ -344,10 +356,10 @@ proc stage {} {
     jumper tail [expr {$xr - 0.6}]
     paint_tracks
     foreach net {avdd avss inp inn pctl nbn outp outn} {pin $net}
-    puts "stage: [expr {$xr + 2.4}] x $top"
+    puts [format "stage drawn, %.2f x %.2f um" [expr {$xr + 2.4}] $top]
 }
 
-# Converter: both comparators share the pair, load and tail rows, pairs nearest the stage
+# Converter with both comparators in shared rows, pairs nearest the stage and inverters in a block of their own
 proc converter {} {
     global size pins tracks span
     begin converter
@@ -355,7 +367,7 @@ proc converter {} {
     set x0 1.0
     foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n} {set $key $size(converter,$key)}
 
-    # input pairs, each in the well of its own tail
+    # draw each input pair in its own tail's well
     set y [channel sdp2 0 {tailp mirp outp tailn mirn outn}]
     set pins {}
     set x $x0
@@ -380,8 +392,8 @@ proc converter {} {
     set y [channel gp2 [expr {$py2 + 1.1}] {inp tailp - inn tailn}]
     straps $pins gp2 sdp2
 
-    # loads, power-down pulls and inverter pulldowns
-    set y [channel sdn [expr {$y + 1.0}] {avss - mirp outp - mirn outn - bufp - php - bufn - phn}]
+    # draw the mirror loads and power-down pulls
+    set y [channel sdn [expr {$y + 1.0}] {avss mirp outp mirn outn}]
     set pins {}
     set n [list [dummy dn1 sg13_lv_nmos $mirror avss]]
     foreach side {p n} {
@@ -391,18 +403,14 @@ proc converter {} {
     foreach side {p n} {
         lappend n [list mpd$side sg13_lv_nmos [finger $pd] pd out$side avss]
     }
-    foreach side {p n} {
-        lappend n [list minv${side}1n sg13_lv_nmos [finger $inv1n] out$side buf$side avss]
-        lappend n [list minv${side}2n sg13_lv_nmos [finger $inv2n] buf$side ph$side avss]
-    }
     lappend n [dummy dn2 sg13_lv_nmos $mirror avss]
     lassign [row $x0 [expr {$y + 0.4}] $n] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
-    set y [channel gn [expr {$ny2 + 0.7}] {mirp - mirn - pd - outp - outn - bufp - bufn avss}]
+    set y [channel gn [expr {$ny2 + 0.7}] {mirp mirn pd avss}]
     straps $pins gn sdn
 
-    # tails and inverter pullups
-    set y [channel sdp1 [expr {$y + 1.0}] {avdd tailp tailn - bufp - php - bufn - phn}]
+    # draw the tails
+    set y [channel sdp1 [expr {$y + 1.0}] {avdd tailp tailn}]
     set pins {}
     set count [expr {[lindex $tail 2] / 2}]
     set t [list [dummy dt1 sg13_lv_pmos $tail avdd]]
@@ -410,37 +418,63 @@ proc converter {} {
     lappend t [list mtailn1 sg13_lv_pmos $tail pbias tailn avdd $count]
     lappend t [list mtailn2 sg13_lv_pmos $tail pbias tailn avdd $count]
     lappend t [list mtailp2 sg13_lv_pmos $tail pbias tailp avdd $count]
-    foreach side {p n} {
-        lappend t [list minv${side}1p sg13_lv_pmos [finger $inv1p] out$side buf$side avdd]
-        lappend t [list minv${side}2p sg13_lv_pmos [finger $inv2p] buf$side ph$side avdd]
-    }
     lappend t [dummy dt2 sg13_lv_pmos $tail avdd]
     lassign [row $x0 [expr {$y + 0.6}] $t] tx1 ty1 tx2 ty2
     tap n avdd $tx1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.3}]
     well $tx1 $ty1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.66}]
-    set y [channel gp1 [expr {$ty2 + 1.1}] {pbias - outp - outn - bufp - bufn - avdd}]
+    set y [channel gp1 [expr {$ty2 + 1.1}] {pbias avdd}]
     straps $pins gp1 sdp1
 
-    # inputs at the right edge, as the stage's outputs; the other jumpers over the rows
+    # draw the inverters back to back, pulldowns with their gates below and drains above
+    set y [channel gin [expr {$y + 1.0}] {outp bufp outn bufn}]
+    set pins {}
+    tap p avss $x0 [expr {$x0 + 9.0}] [expr {$y + 0.2}]
+    set n {}
+    foreach side {p n} {
+        lappend n [list minv${side}1n sg13_lv_nmos [finger $inv1n] out$side buf$side avss]
+        lappend n [list minv${side}2n sg13_lv_nmos [finger $inv2n] buf$side ph$side avss]
+    }
+    lassign [row $x0 [expr {$y + 0.9}] $n "" 1] ix1 iy1 ix2 iy2
+    set y [channel sdin [expr {$iy2 + 0.5}] {avss bufp php bufn phn}]
+    straps $pins sdin gin
+    set y [channel sdip $y {avdd bufp php bufn phn}]
+    set pins {}
+    set p {}
+    foreach side {p n} {
+        lappend p [list minv${side}1p sg13_lv_pmos [finger $inv1p] out$side buf$side avdd]
+        lappend p [list minv${side}2p sg13_lv_pmos [finger $inv2p] buf$side ph$side avdd]
+    }
+    lassign [row $x0 [expr {$y + 0.6}] $p] jx1 jy1 jx2 jy2
+    tap n avdd $jx1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.3}]
+    well $jx1 $jy1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.66}]
+    set y [channel gip [expr {$jy2 + 1.1}] {outp bufp avdd outn bufn}]
+    straps $pins gip sdip
+
+    # put the inputs at the right edge under the stage outputs, and the other jumpers over the rows
     set top [expr {$y + 0.3}]
     set xr [expr {max($nx2, $pairs, $tx2) + 1.0}]
     jumper inn [expr {$xr + 0.6}] 0 [expr {$tracks(gp2,inn) + 0.15}]
     jumper inp [expr {$xr + 1.8}] 0 [expr {$tracks(gp2,inp) + 0.15}]
     set x [expr {$x0 + 1.0}]
-    foreach net {mirp mirn outp outn bufp bufn tailp tailn php avdd avss pd pbias phn} {
-        if {$net in {php avdd avss pd pbias phn}} {
+    foreach net {mirp mirn outp outn tailp tailn avdd avss pd pbias} {
+        if {$net in {avdd avss pd pbias}} {
             jumper $net $x 0 $top
         } else {
             jumper $net $x
         }
         set x [expr {$x + 1.2}]
     }
+    set x [expr {$x0 + 1.6}]
+    foreach net {bufp php bufn phn} {
+        jumper $net $x
+        set x [expr {$x + 1.2}]
+    }
     paint_tracks
     foreach net {avdd avss pd pbias inp inn php phn} {pin $net}
-    puts "converter: [expr {$xr + 2.4}] x $top"
+    puts [format "converter drawn, %.2f x %.2f um" [expr {$xr + 2.4}] $top]
 }
 
-# Replica: the stage's rows, the nbn amplifier and its capacitor
+# Replica with the stage's rows, the nbn amplifier and its capacitor
 proc replica {} {
     global size pins tracks span
     begin replica
@@ -450,7 +484,7 @@ proc replica {} {
         set $key $size(replica,$key)
     }
 
-    # loads, amplifier and pulldowns
+    # draw loads, amplifier and pulldowns
     set y [channel sdn 0 {avss replica nbn amptail mirror pdb}]
     set pins {}
     set n [list [dummy dn1 sg13_lv_nmos $sload avss]]
@@ -468,7 +502,7 @@ proc replica {} {
     set y [channel gn [expr {$ny2 + 0.7}] {replica nbn nbias vsw pd avss}]
     straps $pins gn sdn
 
-    # replica pair
+    # draw the replica pair
     set y [channel sdp2 [expr {$y + 0.3}] {tail replica avss}]
     set pins {}
     set p [list [dummy dp1 sg13_lv_pmos $pair tail]]
@@ -481,7 +515,7 @@ proc replica {} {
     set y [channel gp2 [expr {$py2 + 1.1}] {avss vsw tail}]
     straps $pins gp2 sdp2
 
-    # pctl diode, tail, nbn mirror and power-down switches
+    # draw the pctl diode, tail, nbn mirror and power-down switches
     set y [channel sdp1 [expr {$y + 1.0}] {avdd pctl tail mirror nbn pdb}]
     set pins {}
     set dcount [lindex $diode 2]
@@ -502,7 +536,7 @@ proc replica {} {
     straps $pins gp1 sdp1
     set top [expr {$y + 0.3}]
 
-    # compensation capacitor beside the rows, top plate on nbn
+    # place the compensation capacitor with its top plate on nbn
     set xr [expr {max($nx2, $px2, $tx2) + 1.0}]
     lassign $cap capw capl
     set capx [expr {$xr + 11.0}]
@@ -522,7 +556,7 @@ proc replica {} {
     rect via4 [expr {$avssx - 0.1}] [expr {$cy - 0.1}] [expr {$avssx + 0.1}] [expr {$cy + 0.1}]
     set top [expr {max($top, $cy2 + 1.0)}]
 
-    # jumpers and ports
+    # add jumpers and ports
     set x $xr
     foreach net {replica mirror pdb tail} {
         jumper $net $x
@@ -536,10 +570,10 @@ proc replica {} {
     jumper nbn $nbnx 0 $top
     paint_tracks
     foreach net {avdd avss pd pctl vsw nbias nbn} {pin $net}
-    puts "replica: [expr {$cx2 + 1.0}] x $top"
+    puts [format "replica drawn, %.2f x %.2f um" [expr {$cx2 + 1.0}] $top]
 }
 
-# Top level wires
+# Draw top level wires
 proc m4v {x y1 y2} {rect metal4 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.1}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.1}]}
 proc m4h {y x1 x2} {rect metal4 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.1}]}
 proc m5h {y x1 x2} {rect metal5 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]}
@@ -564,7 +598,7 @@ proc bounds {name} {
     return $values
 }
 
-# Centre of a port label of an instance
+# Find the centre of an instance's port label
 proc at {name net} {
     goto $name/$net
     lassign [box values] x1 y1 x2 y2
@@ -587,7 +621,7 @@ proc port_at {net layer x y} {
     port make
 }
 
-# Ring: stages 0-2 over the spine, 3-5 turned by 180 degrees under it
+# Ring with stages 0 to 2 over the spine and 3 to 5 turned by 180 degrees under it
 proc ring {} {
     global floor hops
     load ring -silent
@@ -601,7 +635,7 @@ proc ring {} {
     place stage s1 $step $ys
     place stage s2 [expr {2 * $step}] $ys
 
-    # every hop as long as the outer wire of an in-row pair; the inner one gains a loop between the stages
+    # size every hop like the outer wire of an in-row pair, and give the inner wire a loop between the stages
     set spanp [expr {[atx s1 inp] - [atx s0 outp]}]
     set spann [expr {[atx s1 inn] - [atx s0 outn]}]
     set depthp $floor(hop)
@@ -612,7 +646,7 @@ proc ring {} {
     set ys [snap [expr {($length - $jog) / 2}]]
     foreach name {s0 s1 s2} {shift $name 0 [expr {$ys - 4.0}]}
 
-    # lower row, turned about the core centre
+    # turn the lower row about the core centre
     foreach k {3 4 5} {
         place stage s$k [expr {1000 + 100 * $k}] [expr {-$ys - $height}] 180
     }
@@ -621,7 +655,7 @@ proc ring {} {
     shift s5 [expr {[atx s0 outp] - [atx s5 inp]}] 0
     if {abs([atx s5 outp] - [atx s0 inp]) > 0.001} {error "stage 5 is not under stage 0"}
 
-    # converters beside their stages
+    # place each converter beside its stage
     foreach k {0 1 2} {
         place converter c$k [expr {1000 + 100 * $k}] [expr {$ys + $height + $floor(converter)}]
         shift c$k [expr {[atx s$k outp] - [atx c$k inp]}] 0
@@ -639,7 +673,7 @@ proc ring {} {
     }
     set hops {}
 
-    # in-row hops nested under the row; each wire crosses two stubs of the nearer spine line
+    # route the in-row hops under the row, each wire crossing two stubs of the nearer spine line
     foreach {from to sign} {0 1 1 1 2 1 3 4 -1 4 5 -1} {
         set edge [expr {$sign * $ys}]
         set yp [expr {$sign * ($ys - $depthp)}]
@@ -670,7 +704,7 @@ proc ring {} {
         }
     }
 
-    # spine hop from stage 2 to 3 across pctl and nbn, with a jog as long as the crossing below
+    # route stage 2 to 3 across the spine, with a jog as long as the crossing of stage 5 to 0
     set y1 [expr {$ys - 1.15}]
     foreach out {outp outn} {
         set x [atx s2 $out]
@@ -683,7 +717,7 @@ proc ring {} {
         lappend hops [list 2 3 $out [expr {2 * $ys + $jog}]]
     }
 
-    # spine hop from stage 5 to 0, crossed: outp5 to inn0 in metal4, outn5 to inp0 over it in metal5
+    # route stage 5 to 0 across the spine and crossed, outn5 over outp5 in metal5
     set xp [atx s5 outp]
     set xn [atx s5 outn]
     set yb [expr {$ys - 1.75}]
@@ -702,7 +736,7 @@ proc ring {} {
         lappend hops [list 5 0 $out [expr {2 * $ys + abs($xn - $xp)}]]
     }
 
-    # replica beside the spine
+    # place the replica beside the spine
     lassign [bounds s2] x1 y1 x2 y2
     lassign [bounds c2] cx1 cy1 cx2 cy2
     set xr [expr {max($x2, $cx2) + $floor(replica)}]
@@ -710,7 +744,7 @@ proc ring {} {
     lassign [bounds r] rx1 ry1 rx2 ry2
     shift r [expr {$xr - $rx1}] [expr {-($ry1 + $ry2) / 2}]
 
-    # spine
+    # draw the spine
     set left [expr {[atx s5 outp] - 1.0}]
     foreach net {pctl nbn} y {0.3 -0.3} {
         m5h $y $left [atx r $net]
@@ -723,7 +757,7 @@ proc ring {} {
         }
     }
 
-    # supplies, power-down and converter bias on metal5 across each band, joined at the left
+    # run supplies, power-down and converter bias in metal5 across each band and join them at the left
     set trunk [expr {-4.0}]
     set bands {}
     set y [expr {$ys + 3.0}]
@@ -755,7 +789,7 @@ proc ring {} {
         m4v $trunkx($net) [tcl::mathfunc::min {*}$trunks($net)] [tcl::mathfunc::max {*}$trunks($net)]
     }
 
-    # ports in the order of the ring subcircuit
+    # label the ports in the order of the ring subcircuit
     port_at avdd metal4 $trunkx(avdd) 0
     port_at avss metal4 $trunkx(avss) 0
     port_at pd metal4 $trunkx(pd) 0
@@ -769,9 +803,11 @@ proc ring {} {
     foreach k {0 1 2 3 4 5} {
         port_at ph[expr {$k + 6}] metal4 {*}[at c$k phn]
     }
-    foreach hop $hops {puts "hop [lindex $hop 0] to [lindex $hop 1] [lindex $hop 2]: [format %.2f [lindex $hop 3]] um"}
-    lassign [bounds r] x1 y1 x2 y2
-    puts "ring: spine at +-$ys"
+    foreach hop $hops {
+        lassign $hop from to net length
+        puts [format "hop from stage %d to %d, %s, %.2f um" $from $to $net $length]
+    }
+    puts [format "ring drawn, rows %.2f um either side of the spine" $ys]
 }
 
 stage
