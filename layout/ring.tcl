@@ -6,14 +6,14 @@ snap internal
 drc off
 
 # Stage sizes as width, length and fingers (um)
-set size(stage,tail)   {17.5 1 10}
+set size(stage,tail)   {24.5 1 14}
 set size(stage,pair)   {4 0.13 2}
 set size(stage,diode)  {0.6 0.3 2}
 set size(stage,source) {1 0.3 2}
 
 # Replica sizes
-set size(replica,diode)  {12.25 1 7}
-set size(replica,tail)   {8.75 1 5}
+set size(replica,diode)  {17.5 1 10}
+set size(replica,tail)   {12.25 1 7}
 set size(replica,pair)   {2 0.13 1}
 set size(replica,dload)  {0.3 0.3 1}
 set size(replica,sload)  {0.5 0.3 1}
@@ -395,16 +395,17 @@ proc converter {} {
     # draw the mirror loads and power-down pulls
     set y [channel sdn [expr {$y + 1.0}] {avss mirp outp mirn outn}]
     set pins {}
+    # mirror the two comparators about the converter centre, as the pairs are
+    set centre [expr {($x0 + $pairs) / 2}]
     set n [list [dummy dn1 sg13_lv_nmos $mirror avss]]
-    foreach side {p n} {
-        lappend n {*}[centroid [fingers mmir${side}1 sg13_lv_nmos $mirror mir$side mir$side avss 2] \
-            [fingers mmir${side}2 sg13_lv_nmos $mirror mir$side out$side avss 2]]
-    }
-    foreach side {p n} {
-        lappend n [list mpd$side sg13_lv_nmos [finger $pd] pd out$side avss]
-    }
+    lappend n [list mpdp sg13_lv_nmos [finger $pd] pd outp avss]
+    lappend n {*}[centroid [fingers mmirp1 sg13_lv_nmos $mirror mirp mirp avss 2] \
+        [fingers mmirp2 sg13_lv_nmos $mirror mirp outp avss 2]]
+    lappend n {*}[centroid [fingers mmirn1 sg13_lv_nmos $mirror mirn mirn avss 2] \
+        [fingers mmirn2 sg13_lv_nmos $mirror mirn outn avss 2]]
+    lappend n [list mpdn sg13_lv_nmos [finger $pd] pd outn avss]
     lappend n [dummy dn2 sg13_lv_nmos $mirror avss]
-    lassign [row $x0 [expr {$y + 0.4}] $n] nx1 ny1 nx2 ny2
+    lassign [row $x0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
     set y [channel gn [expr {$ny2 + 0.7}] {mirp mirn pd avss}]
     straps $pins gn sdn
@@ -419,7 +420,7 @@ proc converter {} {
     lappend t [list mtailn2 sg13_lv_pmos $tail pbias tailn avdd $count]
     lappend t [list mtailp2 sg13_lv_pmos $tail pbias tailp avdd $count]
     lappend t [dummy dt2 sg13_lv_pmos $tail avdd]
-    lassign [row $x0 [expr {$y + 0.6}] $t] tx1 ty1 tx2 ty2
+    lassign [row $x0 [expr {$y + 0.6}] $t $centre] tx1 ty1 tx2 ty2
     tap n avdd $tx1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.3}]
     well $tx1 $ty1 [expr {$tx2 + 0.6}] [expr {$ty2 + 0.66}]
     set y [channel gp1 [expr {$ty2 + 1.1}] {pbias avdd}]
@@ -428,23 +429,21 @@ proc converter {} {
     # draw the inverters back to back, pulldowns with their gates below and drains above
     set y [channel gin [expr {$y + 1.0}] {outp bufp outn bufn}]
     set pins {}
-    tap p avss $x0 [expr {$x0 + 9.0}] [expr {$y + 0.2}]
-    set n {}
-    foreach side {p n} {
-        lappend n [list minv${side}1n sg13_lv_nmos [finger $inv1n] out$side buf$side avss]
-        lappend n [list minv${side}2n sg13_lv_nmos [finger $inv2n] buf$side ph$side avss]
-    }
-    lassign [row $x0 [expr {$y + 0.9}] $n "" 1] ix1 iy1 ix2 iy2
+    tap p avss [expr {$centre - 4.5}] [expr {$centre + 4.5}] [expr {$y + 0.2}]
+    set n [list [list minvp2n sg13_lv_nmos [finger $inv2n] bufp php avss] \
+        [list minvp1n sg13_lv_nmos [finger $inv1n] outp bufp avss] \
+        [list minvn1n sg13_lv_nmos [finger $inv1n] outn bufn avss] \
+        [list minvn2n sg13_lv_nmos [finger $inv2n] bufn phn avss]]
+    lassign [row $x0 [expr {$y + 0.9}] $n $centre 1] ix1 iy1 ix2 iy2
     set y [channel sdin [expr {$iy2 + 0.5}] {avss bufp php bufn phn}]
     straps $pins sdin gin
     set y [channel sdip $y {avdd bufp php bufn phn}]
     set pins {}
-    set p {}
-    foreach side {p n} {
-        lappend p [list minv${side}1p sg13_lv_pmos [finger $inv1p] out$side buf$side avdd]
-        lappend p [list minv${side}2p sg13_lv_pmos [finger $inv2p] buf$side ph$side avdd]
-    }
-    lassign [row $x0 [expr {$y + 0.6}] $p] jx1 jy1 jx2 jy2
+    set p [list [list minvp2p sg13_lv_pmos [finger $inv2p] bufp php avdd] \
+        [list minvp1p sg13_lv_pmos [finger $inv1p] outp bufp avdd] \
+        [list minvn1p sg13_lv_pmos [finger $inv1p] outn bufn avdd] \
+        [list minvn2p sg13_lv_pmos [finger $inv2p] bufn phn avdd]]
+    lassign [row $x0 [expr {$y + 0.6}] $p $centre] jx1 jy1 jx2 jy2
     tap n avdd $jx1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.3}]
     well $jx1 $jy1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.66}]
     set y [channel gip [expr {$jy2 + 1.1}] {outp bufp avdd outn bufn}]
@@ -455,19 +454,13 @@ proc converter {} {
     set xr [expr {max($nx2, $pairs, $tx2) + 1.0}]
     jumper inn [expr {$xr + 0.6}] 0 [expr {$tracks(gp2,inn) + 0.15}]
     jumper inp [expr {$xr + 1.8}] 0 [expr {$tracks(gp2,inp) + 0.15}]
-    set x [expr {$x0 + 1.0}]
-    foreach net {mirp mirn outp outn tailp tailn avdd avss pd pbias} {
-        if {$net in {avdd avss pd pbias}} {
-            jumper $net $x 0 $top
-        } else {
-            jumper $net $x
-        }
-        set x [expr {$x + 1.2}]
+    foreach net {mirp outp tailp bufp php} offset {4.2 3.0 1.8 5.4 6.6} {
+        set other [string map {mirp mirn outp outn tailp tailn bufp bufn php phn} $net]
+        jumper $net [expr {$centre - $offset}]
+        jumper $other [expr {$centre + $offset}]
     }
-    set x [expr {$x0 + 1.6}]
-    foreach net {bufp php bufn phn} {
-        jumper $net $x
-        set x [expr {$x + 1.2}]
+    foreach net {avdd avss pd pbias} offset {-0.9 -0.3 0.3 0.9} {
+        jumper $net [expr {$centre + $offset}] 0 $top
     }
     paint_tracks
     foreach net {avdd avss pd pbias inp inn php phn} {pin $net}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Ring delay stage} -600 -440 0 0 0.6 0.6 {}
-T {10 of the 7 pctl diode fingers,
+T {14 of the 10 pctl diode fingers,
 long L for supply rejection} 110 -255 0 0 0.2 0.2 {}
 T {switches the tail fully
 on a 0.5 V swing} -150 -20 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ C {opin.sym} 600 -10 0 0 {name=p7 lab=outp}
 C {opin.sym} 600 30 0 0 {name=p8 lab=outn}
 C {lab_pin.sym} -420 150 0 0 {name=l1 lab=nbn}
 C {lab_pin.sym} 420 150 0 1 {name=l2 lab=nbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -220 0 0 {name=mtail l=1u w=17.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -220 0 0 {name=mtail l=1u w=24.5u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -60 0 0 {name=mpinp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -60 0 1 {name=mpinn l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 150 0 1 {name=mdiodep l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
