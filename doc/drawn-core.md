@@ -61,3 +61,24 @@ the current while the ring is too slow to count 20 periods in the window.
 
 The planted fault `tests/faults/uncrossed_spine_hop.patch` draws the hop from stage 5 to 0 straight, so the ring
 closes uncrossed. LVS reports stage 0's pair wired to outp5 and outn5 the wrong way round.
+
+## Results
+
+The figures below come from `signoff run signoff/ring.toml --only drc,lvs,pex` and from `signoff sim signoff/ring.toml
+phase` at each corner, all on the extracted core of commit "Adopt the widened ring tails and mirror the converter's
+comparators about its centre".
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck | 0 errors |
+| LVS, Magic and netgen | match |
+| Wiring (ring.wiring_fF) | 1736 fF in all |
+| Stage output to ground and quiet nets | 24.5 to 25.8 fF |
+| Stage outp to outn | 8.4 fF |
+| Phase pin (ph0 to ph5, ph6 to ph11) | 3.5 fF, 3.9 fF |
+| core_phase_spacing at typ_1p20V_25C | 2.38 degrees at 799.4 MHz, 122.9 uA (missed, limit 2) |
+| core_phase_spacing at slow_1p08V_0C | 7.21 degrees at 796.4 MHz, 141.9 uA (missed) |
+
+At typical every spacing lies within 0.4 degrees of 30 except ph5 to ph6 (27.7) and ph11 to ph0 (32.4), so the
+converters still put ph6 to ph11 about 8 ps early against ph0 to ph5. The p side of each converter carries more wire
+(outp 12.7 fF against 11.4 fF on outn, tailp 21.1 fF against 16.6 fF on tailn), which is the next thing to even out.
