@@ -78,6 +78,7 @@ comparators about its centre".
 | Phase pin (ph0 to ph5, ph6 to ph11) | 3.5 fF, 3.9 fF |
 | core_phase_spacing at typ_1p20V_25C | 2.38 degrees at 799.4 MHz, 122.9 uA (missed, limit 2) |
 | core_phase_spacing at slow_1p08V_0C | 7.21 degrees at 796.4 MHz, 141.9 uA (missed) |
+| core_phase_spacing at fast_1p32V_100C | 3.38 degrees at 799.8 MHz, 128.0 uA (missed) |
 
 At typical every spacing lies within 0.4 degrees of 30 except ph5 to ph6 (27.7) and ph11 to ph0 (32.4), so the
 converters still put ph6 to ph11 about 8 ps early against ph0 to ph5. The p side of each converter carries more wire
