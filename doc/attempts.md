@@ -9,6 +9,7 @@ that measured it and the figure. All figures are from the schematic with estimat
 |---|---|---|---|---|
 | 1 | first cut of every block | `signoff sim signoff/azolock.toml held --corner typ_1p20V_25C` | 0.805 | 26.3 |
 | 2 | cascoded OTA output, self-cascoded floor sink, cascoded bias feeds (not kept) | the same | 0.833 | 27.8 |
+| 3 | OTA tails, floor and pump from a temperature-flat nflat line, long OTA tails, a floor cascode gated by vcm, lower pcasc, faster bias wake-up, ring tails 10 to 14 fingers (kept) | `signoff run signoff/azolock.toml` on a clone of the merged design, 2026-12-23 | 0.378 at typical, 0.533 at fast, no figure at slow | 20.8 at typical, 11.8 at fast |
 
 In attempt 1 the reference-period frequency followed the 20 MHz ripple by plus and minus 0.7%. A 30 mV step on avdd
 moved the whole oscillator by about 370 MHz/V, while the ring alone with an ideal control current moved about 114 MHz/V,
@@ -19,6 +20,12 @@ Attempt 2 halved the oscillator's static sensitivity at typical (supply bench: 1
 static step does not show, and the ring's own jitter at a stage output (27.4 ps) carries nearly all of it. That path is
 not found yet. Attempt 2 was taken back, because its cascoded bias feeds delayed vcm past init and broke the
 pre-charge at typical, so the product holds the first cut.
+
+Attempt 3 cut the control current's share first: the supply bench gave 62.6 MHz/V from bias to ictl at typical (about
+260 MHz/V before) and 85.1 MHz/V for the ring alone. The ripple design bench at typical gave 15.4 ps with the square on
+every block, 41.6 ps on bias and OTA alone and 31.6 ps on the ring, replica and converters alone, so the two paths still
+cancel in part. held_lock is met at typical, and period_jitter at fast. At slow the held bench's open-loop search deck
+does not find its operating point, and the run is cut at 60 minutes.
 
 ## phase_spacing_mismatch
 
