@@ -137,13 +137,27 @@ so the macro has no test pins and its force inputs are held off.
 | ripple | The oscillator at its 800 MHz point with the 30 mV, 20 MHz square on one block's avdd at a time, peak-to-peak period at stage 0 (design bench) |
 | ringsupply | The ring with its replica and an ideal control current under a 30 mV avdd step: sensitivity, period dip after the step, converter chain delay (design bench) |
 
+## Drawn core
+
+The ring, its replica and the six converters are drawn in Magic by `layout/ring.tcl` (`make layout`), as described in
+`doc/drawn-core.md`. Stage k+3 is stage k turned about the core's centre, pairs and loads are common-centroid with dummies,
+pctl and nbn run as a spine, and every stage-to-stage hop is 9.30 um of metal4 with two crossings. The core passes the
+kit's DRC and LVS in `signoff/ring.toml`, and is extracted with capacitance only. Its own phase row is not met yet, and
+the models configuration still simulates the wire-loaded schematic ring (see the open items).
+
+![Drawn ring core](doc/ring_layout.png)
+
+`doc/ring_layout.png` is written by `tools/plot_layout.py` from the GDS that signoff writes of the core.
+
 ## Open items
 
 The list of open items is `signoff/pending`, and CI prints it before every signoff run. It holds each row that is not
-met yet, with its figure and reason, and each part of the specification not built yet (the drawn core and its
-configuration of kind analog, the phase-domain model, the production test controller and its flow, the datasheet and the
-four planted faults). The failures met on the way are in `doc/failures/`, the attempts on unmet rows in
-`doc/attempts.md`, and the design review in `doc/design_review.rst`.
+met yet, with its figure and reason, and each part of the specification not built yet (the extracted core in the whole
+loop, the phase-domain model, the production test controller and its flow, the datasheet, and the planted faults of the
+model and the logic). Two planted faults exist: the CMFB's sense and reference drains swapped (caught by
+cmfb_phase_margin) and the crossed spine hop of the drawn core drawn straight (caught by LVS). The failures met on the
+way are in `doc/failures/`, the attempts on unmet rows in `doc/attempts.md`, and the design review in
+`doc/design_review.rst`.
 
 ## Layout of the sources
 
@@ -152,7 +166,8 @@ four planted faults). The failures met on the way are in `doc/failures/`, the at
 | `xschem/` | The leaf schematics, drawn by hand; `doc/drawn-schematics.md` has how each was checked against the description it replaced |
 | `spice/` | The hand-written levels above the leaves: `ring`, `vco`, `core` and `azolock` |
 | `bench/` | ngspice testbenches, one per signoff bench, and the macro fixture that the whole-loop benches share |
-| `tools/` | Clock measurements, the release plot, the results table and the bench run times |
+| `tools/` | Clock measurements, the release and layout plots, the results table and the bench run times |
+| `layout/` | The Magic script that draws the ring core |
 | `tests/` | Unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The signoff configuration, the locked limits and the open list |
 | `doc/` | Design review, design notes and the failures met on the way |
