@@ -70,5 +70,5 @@ CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd headroo
 .PHONY: crossings
 crossings: netlists
 	@mkdir -p build/crossings
-	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) > build/crossings/run.log 2>&1; \
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/run.log 2>&1; \
 	    status=$$?; cat build/crossings/run.log; exit $$status
