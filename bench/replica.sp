@@ -19,8 +19,8 @@ xmoff avss vsw tail tail sg13_lv_pmos w=2u l=0.13u ng=1
 xmdiodeload replica replica avss avss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xmsourceload replica nbnload avss avss sg13_lv_nmos w=0.5u l=0.3u ng=1
 xmamptail amptail nbias avss avss sg13_lv_nmos w=2u l=1u ng=1
-xmampsense mirror replica amptail amptail sg13_lv_nmos w=8u l=0.5u ng=2
-xmampref nbn vsw amptail amptail sg13_lv_nmos w=8u l=0.5u ng=2
+xmampsense mirror replica amptail avss sg13_lv_nmos w=8u l=0.5u ng=2
+xmampref nbn vsw amptail avss sg13_lv_nmos w=8u l=0.5u ng=2
 xmmirror mirror mirror avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 xmmirrorout nbn mirror avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 xccomp nbn avss cap_cmim w=18u l=18u

@@ -16,7 +16,7 @@ does not run them there, and the logic is covered at the crossings by the pfd be
 | init: settling (ns), residual (mV) | 48.8, 4.9 | 36.5, 7.5 | 59.0, 10.9 | 35.0, 8.9 |
 | cmfb: pm_deg | 94.7 | 95.4 | 98.2 | 90.6 |
 | otatf: ictl low, mid, high (uA), monotonic | 7.4, 59.9, 117.3, 1 | 7.8, 54.5, 100.2, 1 | 7.0, 54.8, 105.4, 1 | 7.4, 59.5, 108.4, 1 |
-| replica: pm_deg | 51.8 | no figure | no figure | 51.7 |
+| replica: pm_deg | 51.8 | 73.3 | 74.4 | 51.7 |
 | noise: cycle_jitter_rms_ps | 1.78 | 1.62 | 1.64 | 1.69 |
 | phase: error_deg, order | 0.56, 1 | 0.06, 1 | 0.04, 1 | 0.38, 1 |
 | phase: freq_mhz at the nearest corner's current | 956.3 | 677.5 | 800.9 | 799.8 |
@@ -25,9 +25,9 @@ does not run them there, and the logic is covered at the crossings by the pfd be
 
 ## What failed
 
-- The replica bench printed no phase margin at both ff crossings at 1.08 V and at 1.32 V with wcs passives. Its sweep
-  point at the lowest control current has no unity-gain crossing there, the same as at the fast corner at the OTA's
-  floor. The loop's margin at the other points is above 70 degrees. This stays open (crossing_replica_ff).
+- The replica bench first printed no phase margin at both ff crossings, because its own copy of the replica kept the
+  amplifier pair's old body connection (doc/failures/replica-bench-copy-body.md). With the copy mended it gave 73.3 and
+  74.4 degrees there (`signoff sim bench/crossings.toml replica` at those two corners).
 - Headroom: at ss with bcs passives the OTA pair and the floor cascode are 4 and 9 mV into triode at balance, the
   replica tail and its mirror output keep only 10 mV, and the OTA's fp-side tail keeps 4.7 mV at the lock point. At both
   ff crossings the replica amplifier's tail is 10 to 13 mV into triode. The pump's cascode feet run in triode by design at
