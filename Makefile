@@ -32,10 +32,10 @@ build/layout/ring.mag: layout/ring.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no ring layout, see build/layout/magic.log"; exit 1; }
 
-# schematic for LVS: the ring without its estimated wire loads, with its leaves as subcircuits
+# schematic for LVS and for --schematic runs: the ring with its leaves as subcircuits
 build/layout/ring.spice: spice/ring.spice build/xschem/stage.spice build/xschem/replica.spice build/xschem/converter.spice
 	@mkdir -p build/layout
-	sed '/^\* estimated wire loads/d; /^cwire/d' spice/ring.spice > $@
+	cp spice/ring.spice $@
 	for leaf in stage replica converter; do \
 	    sed -n 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\*/d; /^\.end$$/d; p' build/xschem/$$leaf.spice >> $@; \
 	done

@@ -63,12 +63,12 @@ def search_deck(control):
     spice = ROOT / "spice"
     return prologue("Held lock: open-loop search") + f"""
 .include {spice}/vco.spice
-.include {spice}/ring.spice
 .param control={control}
 .csparam ringlevel={{vdd / 2}}
 vavdd avdd 0 {{vdd}}
 vavss avss 0 0
-vpd pd 0 0
+* release pd after the operating point, which converges only with the bias off at the slow corner
+vpd pd 0 pwl(0 {{vdd}} 5n {{vdd}} 5.1n 0)
 xbias avdd avss pd nbias pbias nflat vcm vsw bias
 efp fp_source 0 vcm 0 1
 vfp fp_offset fp_source {{control / 2}}
@@ -80,14 +80,16 @@ xvco avdd avss pd fp fn vcm vsw nbias nflat pbias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph
 vload load 0 {{vdd}}
 xload out0 ph0 load 0 sg13g2_buf_2
 cwire ph0 0 10f
-.ic v(xvco.xring.outp0)=0.5 v(xvco.xring.outn0)=0
+* kick the ring off its symmetric point while it comes up
+ikick 0 xvco.xring.outp0 pulse(0 20u 15n 0.1n 0.1n 0.3n 10n 20)
 .save v(ph0) v(vcm)
 .control
 set num_threads=1
-tran 20p 90n
-meas tran first when v(ph0)=ringlevel rise=10
-meas tran last when v(ph0)=ringlevel rise=30
-meas tran vcmlevel avg v(vcm) from=60n to=90n
+* 20 periods once the wake-up and the ring's start have settled
+tran 20p 290n
+meas tran first when v(ph0)=ringlevel rise=1 td=250n
+meas tran last when v(ph0)=ringlevel rise=21 td=250n
+meas tran vcmlevel avg v(vcm) from=250n to=290n
 let frequency = 20 / (last - first) / 1e6
 echo "frequency = $&frequency"
 echo "vcm = $&vcmlevel"
@@ -121,7 +123,9 @@ def search(folder):
 
 def held_deck(control, vcm, refdelay, stop, quiet=False):
     """The whole macro from its locked state; quiet runs with the reference held low."""
-    fixture = (ROOT / "bench" / "macro_fixture.sp").read_text().replace("../spice/", f"{ROOT / 'spice'}/")
+    # the ring comes from signoff's netlist (the extracted core), so the fixture's schematic copy is left out
+    fixture = (ROOT / "bench" / "macro_fixture.sp").read_text()
+    fixture = fixture.replace(".include ../spice/ring.spice\n", "").replace("../spice/", f"{ROOT / 'spice'}/")
     states = [f"v(xdut.xseq.{flop}.net5)={{dvdd}} v(xdut.xseq.{flop}.net6)=0" for flop in SEQUENCER_FLOPS]
     states += [f"v(xdut.{flop}.net5)=0 v(xdut.{flop}.net6)={{dvdd}}" for flop in CLEARED_FLOPS]
     initial = "\n".join(f".ic {state}" for state in states)

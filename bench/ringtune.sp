@@ -1,7 +1,7 @@
 Ring tuning against the control current
 .include ../spice/ring.spice
 
-.param ictl=56u dvstep=0
+.param ictl=122.9u dvstep=0
 .csparam half={vdd/2}
 
 * supplies and bias stand-ins
@@ -73,7 +73,7 @@ foreach microamps 7 30 56 80 105 140
 end
 
 * step avdd by 30 mV at 40 ns
-alterparam ictl = 56u
+alterparam ictl = 122.9u
 alterparam dvstep = 30m
 reset
 tran 5p 70n

@@ -35,14 +35,15 @@ cwireideal ih0 0 10f
 * kick both rings off their symmetric point
 .ic v(xvco.xring.outp0)=0.5 v(xvco.xring.outn0)=0 v(xringideal.outp0)=0.5 v(xringideal.outn0)=0
 
-.save v(ph0) v(ih0) v(avdd) v(vcm) v(nbias) v(pctl) @n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[ids]
+.save v(ph0) v(ih0) v(avdd) v(vcm) v(nbias) v(pctl) @n.xvco.xota.xmnpairp.nsg13_lv_nmos[ids] @n.xvco.xota.xmnfloorcas.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
 
 * copy the oscillator's control current into the ideal source
 op
-let ictlnominal = abs(@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[ids])
+* the control current is what the OTA sinks from the replica diode: its pair drain and its floor
+let ictlnominal = abs(@n.xvco.xota.xmnpairp.nsg13_lv_nmos[ids] + @n.xvco.xota.xmnfloorcas.nsg13_lv_nmos[ids])
 set ictlnominal = "$&ictlnominal"
 alter iideal dc = $ictlnominal
 tran 10p 230n
@@ -66,7 +67,7 @@ let ideal_after_mhz = 20 / (idealafterlast - idealafterfirst) / 1e6
 let ring_mhz_per_v = (ideal_after_mhz - ideal_before_mhz) / ideal_before_mhz * 800 / step
 
 * current through the replica diode over the same windows
-let diode = -@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[ids]
+let diode = @n.xvco.xota.xmnpairp.nsg13_lv_nmos[ids] + @n.xvco.xota.xmnfloorcas.nsg13_lv_nmos[ids]
 meas tran ictlbefore avg diode from=beforefirst to=beforelast
 meas tran ictlafter avg diode from=afterfirst to=afterlast
 let ictl_before_ua = abs(ictlbefore) * 1e6

@@ -21,32 +21,4 @@ xconverter3 avdd avss pd pbias outp3 outn3 ph3 ph9 converter
 xconverter4 avdd avss pd pbias outp4 outn4 ph4 ph10 converter
 xconverter5 avdd avss pd pbias outp5 outn5 ph5 ph11 converter
 
-* estimated wire loads
-cwireoutp0 outp0 avss 4f
-cwireoutn0 outn0 avss 4f
-cwireoutp1 outp1 avss 4f
-cwireoutn1 outn1 avss 4f
-cwireoutp2 outp2 avss 4f
-cwireoutn2 outn2 avss 4f
-cwireoutp3 outp3 avss 4f
-cwireoutn3 outn3 avss 4f
-cwireoutp4 outp4 avss 4f
-cwireoutn4 outn4 avss 4f
-cwireoutp5 outp5 avss 4f
-cwireoutn5 outn5 avss 4f
-cwireph0 ph0 avss 3f
-cwireph1 ph1 avss 3f
-cwireph2 ph2 avss 3f
-cwireph3 ph3 avss 3f
-cwireph4 ph4 avss 3f
-cwireph5 ph5 avss 3f
-cwireph6 ph6 avss 3f
-cwireph7 ph7 avss 3f
-cwireph8 ph8 avss 3f
-cwireph9 ph9 avss 3f
-cwireph10 ph10 avss 3f
-cwireph11 ph11 avss 3f
-cwirepctl pctl avss 20f
-cwirenbn nbn avss 20f
-
 .ends ring
