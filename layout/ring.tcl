@@ -138,6 +138,7 @@ proc row {x y devices {centre ""} {flip 0}} {
     foreach device $placed {
         lassign $device name w gate left side info
         lassign $info bounds gx gy columns dy
+        set diode [expr {$gate eq $left && [llength $columns] == 2 && !$flip}]
         if {$flip} {
             set vy [expr {$dy + $w / 2.0 + 0.1}]
             set pad [list $dy [expr {$vy + 0.15}]]
@@ -146,8 +147,17 @@ proc row {x y devices {centre ""} {flip 0}} {
         } else {
             set vy [expr {$dy - $w / 2.0 - 0.1}]
             set pad [list [expr {$vy - 0.15}] $dy]
-            lappend pins [list $gate [expr {$gx + $dx}] $gy up]
+            if {!$diode} {lappend pins [list $gate [expr {$gx + $dx}] $gy up]}
             set way down
+        }
+
+        # tie a diode's gate to its drain in metal1, so its net needs no track above the row
+        if {$diode} {
+            set cx [expr {[lindex $columns 0] + $dx}]
+            set gx [expr {$gx + $dx}]
+            rect metal1 [expr {$cx - 0.13}] $dy [expr {$cx + 0.13}] [expr {$gy + 0.105}]
+            rect metal1 [expr {min($cx, $gx)}] [expr {$gy - 0.105}] [expr {max($cx, $gx)}] [expr {$gy + 0.105}]
+            rect metal2 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.2}]
         }
         set i 0
         foreach cx $columns {
@@ -319,7 +329,7 @@ proc stage {} {
     set pins {}
     lassign [row 0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
-    set y [channel gn [expr {$ny2 + 0.7}] {outp - outn - nbn avss}]
+    set y [channel gn [expr {$ny2 + 0.7}] {nbn avss}]
     straps $pins gn sdn
 
     # draw the input pair
