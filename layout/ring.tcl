@@ -38,6 +38,7 @@ set size(converter,inv2n)  {0.5 0.13 1}
 
 # Floorplan (um)
 set floor(gap) 3.0
+set floor(riser) 2.4
 set floor(hop) 1.2
 set floor(converter) 1.0
 set floor(replica) 4.0
@@ -292,7 +293,7 @@ proc rowwidth {devices} {
 
 # Stage with its load, pair and tail rows centred on each other
 proc stage {} {
-    global size pins tracks span
+    global size pins tracks span floor
     begin stage
     array unset span
     foreach key {tail pair diode source} {set $key $size(stage,$key)}
@@ -324,8 +325,8 @@ proc stage {} {
     set widest [tcl::mathfunc::max [rowwidth $t] [rowwidth $n] [rowwidth $p]]
     set centre [snap [expr {3.4 + $widest / 2}]]
 
-    # draw the loads. Empty tracks keep the outputs apart, because a grounded track between them would load them.
-    set y [channel sdn 0 {avss - outp - outn}]
+    # draw the loads. Sources take the track next to the row, so their straps run beside no output strap.
+    set y [channel sdn 0 {outp - - outn - avss}]
     set pins {}
     lassign [row 0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
@@ -333,7 +334,7 @@ proc stage {} {
     straps $pins gn sdn
 
     # draw the input pair
-    set y [channel sdp2 [expr {$y + 0.3}] {tail - outp - outn}]
+    set y [channel sdp2 [expr {$y + 0.3}] {outp - - outn - tail}]
     set pins {}
     lassign [row 0 [expr {$y + 0.6}] $p $centre] px1 py1 px2 py2
     tap n tail $px1 [expr {$px2 + 0.6}] [expr {$py2 + 0.3}]
@@ -353,17 +354,24 @@ proc stage {} {
     # add jumpers and ports
     set xr [expr {max($nx2, $px2, $tx2) + 1.5}]
     set top [expr {$y + 0.3}]
-    jumper inp 1.0 0 $top
-    jumper inn 2.2 0 $top
+    jumper inp 1.0 0 [expr {$tracks(gp2,inp) + 0.15}]
+    jumper inn 2.2 0 [expr {$tracks(gp2,inn) + 0.15}]
     jumper outn [expr {$xr + 0.6}] 0 $top
-    jumper outp [expr {$xr + 1.8}] 0 $top
+
+    # step outp aside above its last track, so the two risers to the converter stay apart
+    set x [expr {$xr + 1.8}]
+    set riser [expr {$x + $floor(riser)}]
+    set knee $tracks(sdp2,outp)
+    jumper outp $x 0 [expr {$knee + 0.15}]
+    rect metal4 [expr {$x - 0.1}] [expr {$knee - 0.15}] [expr {$riser + 0.1}] [expr {$knee + 0.15}]
+    rect metal4 [expr {$riser - 0.1}] [expr {$knee - 0.15}] [expr {$riser + 0.1}] $top
     # keep pctl and nbn off the turning axis, so the turned stages miss them
     set axis [expr {($xr + 2.8) / 2}]
     jumper pctl [expr {$axis - 0.9}] 0 $top
     jumper nbn [expr {$axis - 0.3}] 0 $top
     jumper avdd [expr {$axis - 2.1}] 0 $top
     jumper avss [expr {$axis + 2.1}] 0 $top
-    jumper tail [expr {$xr - 0.6}]
+    jumper tail [expr {$axis + 0.9}]
     paint_tracks
     foreach net {avdd avss inp inn pctl nbn outp outn} {pin $net}
     puts [format "stage drawn, %.2f x %.2f um" [expr {$xr + 2.4}] $top]
@@ -371,7 +379,7 @@ proc stage {} {
 
 # Converter with both comparators in shared rows, pairs nearest the stage and inverters in a block of their own
 proc converter {} {
-    global size pins tracks span
+    global size pins tracks span floor
     begin converter
     array unset span
     set x0 1.0
@@ -463,7 +471,7 @@ proc converter {} {
     set top [expr {$y + 0.3}]
     set xr [expr {max($nx2, $pairs, $tx2) + 1.0}]
     jumper inn [expr {$xr + 0.6}] 0 [expr {$tracks(gp2,inn) + 0.15}]
-    jumper inp [expr {$xr + 1.8}] 0 [expr {$tracks(gp2,inp) + 0.15}]
+    jumper inp [expr {$xr + 1.8 + $floor(riser)}] 0 [expr {$tracks(gp2,inp) + 0.15}]
     foreach net {mirp outp tailp bufp php} offset {4.2 3.0 1.8 5.4 6.6} {
         set other [string map {mirp mirn outp outn tailp tailn bufp bufn php phn} $net]
         jumper $net [expr {$centre - $offset}]
@@ -634,7 +642,8 @@ proc ring {} {
     lassign [bounds s0] sx1 sy1 sx2 sy2
     set width [expr {$sx2 - $sx1}]
     set height [expr {$sy2 - $sy1}]
-    set step [expr {$width + $floor(gap)}]
+    # the outp riser stands in the gap, so it does not widen the step
+    set step [expr {$width + $floor(gap) - $floor(riser)}]
     place stage s1 $step $ys
     place stage s2 [expr {2 * $step}] $ys
 
@@ -661,15 +670,15 @@ proc ring {} {
     # place each converter beside its stage
     foreach k {0 1 2} {
         place converter c$k [expr {1000 + 100 * $k}] [expr {$ys + $height + $floor(converter)}]
-        shift c$k [expr {[atx s$k outp] - [atx c$k inp]}] 0
+        shift c$k [expr {[atx s$k outp] + $floor(riser) - [atx c$k inp]}] 0
         set j [expr {$k + 3}]
         lassign [bounds c$k] cx1 cy1 cx2 cy2
         place converter c$j [expr {1000 + 100 * $j}] [expr {-$cy2}] 180
-        shift c$j [expr {[atx s$j outp] - [atx c$j inp]}] 0
+        shift c$j [expr {[atx s$j outp] - $floor(riser) - [atx c$j inp]}] 0
     }
     foreach k {0 1 2 3 4 5} {
         foreach out {outp outn} in {inp inn} {
-            set x [atx s$k $out]
+            set x [atx c$k $in]
             if {$k < 3} {m4v $x [expr {$ys + $height}] [expr {$ys + $height + $floor(converter)}]} \
             else {m4v $x [expr {-$ys - $height}] [expr {-$ys - $height - $floor(converter)}]}
         }
