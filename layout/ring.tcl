@@ -39,6 +39,7 @@ set size(converter,inv2n)  {0.5 0.13 1}
 # Floorplan (um)
 set floor(gap) 3.0
 set floor(riser) 2.4
+set floor(pair) 2.4
 set floor(hop) 1.2
 set floor(converter) 1.0
 set floor(replica) 4.0
@@ -355,11 +356,11 @@ proc stage {} {
     set xr [expr {max($nx2, $px2, $tx2) + 1.5}]
     set top [expr {$y + 0.3}]
     jumper inp 1.0 0 [expr {$tracks(gp2,inp) + 0.15}]
-    jumper inn 2.2 0 [expr {$tracks(gp2,inn) + 0.15}]
+    jumper inn [expr {1.0 + $floor(pair)}] 0 [expr {$tracks(gp2,inn) + 0.15}]
     jumper outn [expr {$xr + 0.6}] 0 $top
 
     # step outp aside above its last track, so the two risers to the converter stay apart
-    set x [expr {$xr + 1.8}]
+    set x [expr {$xr + 0.6 + $floor(pair)}]
     set riser [expr {$x + $floor(riser)}]
     set knee $tracks(sdp2,outp)
     jumper outp $x 0 [expr {$knee + 0.15}]
@@ -407,7 +408,7 @@ proc converter {} {
         tap n $net $wx1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.3}]
         well $wx1 $wy1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.66}]
     }
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp tailp - inn tailn}]
+    set y [channel gp2 [expr {$py2 + 1.1}] {inp - - inn - tailp tailn}]
     straps $pins gp2 sdp2
 
     # draw the mirror loads and power-down pulls
@@ -471,7 +472,7 @@ proc converter {} {
     set top [expr {$y + 0.3}]
     set xr [expr {max($nx2, $pairs, $tx2) + 1.0}]
     jumper inn [expr {$xr + 0.6}] 0 [expr {$tracks(gp2,inn) + 0.15}]
-    jumper inp [expr {$xr + 1.8 + $floor(riser)}] 0 [expr {$tracks(gp2,inp) + 0.15}]
+    jumper inp [expr {$xr + 0.6 + $floor(pair) + $floor(riser)}] 0 [expr {$tracks(gp2,inp) + 0.15}]
     foreach net {mirp outp tailp bufp php} offset {4.2 3.0 1.8 5.4 6.6} {
         set other [string map {mirp mirn outp outn tailp tailn bufp bufn php phn} $net]
         jumper $net [expr {$centre - $offset}]
