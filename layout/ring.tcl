@@ -325,11 +325,12 @@ proc stage {} {
 
     set widest [tcl::mathfunc::max [rowwidth $t] [rowwidth $n] [rowwidth $p]]
     set centre [snap [expr {3.4 + $widest / 2}]]
+    set inner [snap [expr {$centre + ([rowwidth $t] - [rowwidth $n]) / 2}]]
 
     # draw the loads. Sources take the track next to the row, so their straps run beside no output strap.
     set y [channel sdn 0 {outp - - outn - avss}]
     set pins {}
-    lassign [row 0 [expr {$y + 0.4}] $n $centre] nx1 ny1 nx2 ny2
+    lassign [row 0 [expr {$y + 0.4}] $n $inner] nx1 ny1 nx2 ny2
     tap p avss $nx1 [expr {$nx2 + 0.6}] [expr {$ny2 + 0.3}]
     set y [channel gn [expr {$ny2 + 0.7}] {nbn avss}]
     straps $pins gn sdn
@@ -337,7 +338,7 @@ proc stage {} {
     # draw the input pair
     set y [channel sdp2 [expr {$y + 0.3}] {outp - - outn - tail}]
     set pins {}
-    lassign [row 0 [expr {$y + 0.6}] $p $centre] px1 py1 px2 py2
+    lassign [row 0 [expr {$y + 0.6}] $p $inner] px1 py1 px2 py2
     tap n tail $px1 [expr {$px2 + 0.6}] [expr {$py2 + 0.3}]
     well $px1 $py1 [expr {$px2 + 0.6}] [expr {$py2 + 0.66}]
     set y [channel gp2 [expr {$py2 + 1.1}] {inp - inn - tail}]
@@ -652,7 +653,7 @@ proc ring {} {
     set spanp [expr {[atx s1 inp] - [atx s0 outp]}]
     set spann [expr {[atx s1 inn] - [atx s0 outn]}]
     set depthp $floor(hop)
-    set depthn [expr {$floor(hop) + 0.6}]
+    set depthn [expr {$floor(hop) + 1.2}]
     set length [expr {2 * $depthn + $spann}]
     set loop [snap [expr {($length - 2 * $depthp - $spanp) / 2}]]
     set jog [expr {[atx s0 inn] - [atx s0 inp]}]
