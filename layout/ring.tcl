@@ -335,14 +335,14 @@ proc stage {} {
     set y [channel gn [expr {$ny2 + 0.7}] {nbn avss}]
     straps $pins gn sdn
 
-    # draw the input pair
-    set y [channel sdp2 [expr {$y + 0.3}] {outp - - outn - tail}]
+    # draw the input pair with its gates below, so the inputs stop under the pair
+    set y [channel gp2 [expr {$y + 0.3}] {tail - inn - - inp}]
     set pins {}
-    lassign [row 0 [expr {$y + 0.6}] $p $inner] px1 py1 px2 py2
-    tap n tail $px1 [expr {$px2 + 0.6}] [expr {$py2 + 0.3}]
-    well $px1 $py1 [expr {$px2 + 0.6}] [expr {$py2 + 0.66}]
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp - inn - tail}]
-    straps $pins gp2 sdp2
+    lassign [row 0 [expr {$y + 0.9}] $p $inner 1] px1 py1 px2 py2
+    tap n tail $px1 [expr {$px2 + 0.6}] [expr {$y + 0.2}]
+    well $px1 [expr {$y + 0.2}] [expr {$px2 + 0.6}] $py2
+    set y [channel sdp2 [expr {$py2 + 0.5}] {tail - outp - - outn}]
+    straps $pins sdp2 gp2
 
     # draw the tail
     set y [channel sdp1 [expr {$y + 1.0}] {avdd tail}]
@@ -387,18 +387,18 @@ proc converter {} {
     set x0 1.0
     foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n} {set $key $size(converter,$key)}
 
-    # draw each input pair in its own tail's well
-    set y [channel sdp2 0 {tailp mirp outp tailn mirn outn}]
+    # draw each input pair in its own tail's well, with its gates below
+    set y [channel gp2 0 {inp - - inn - tailp tailn}]
     set pins {}
     set x $x0
-    set ybase [expr {$y + 0.6}]
+    set ybase [expr {$y + 0.9}]
     set wells {}
     foreach side {p n} first {inp inn} second {inn inp} {
         set p [list [dummy dp${side}1 sg13_lv_pmos $pair tail$side]]
         lappend p {*}[centroid [fingers min${side}1 sg13_lv_pmos $pair $first mir$side tail$side 2] \
             [fingers min${side}2 sg13_lv_pmos $pair $second out$side tail$side 2]]
         lappend p [dummy dp${side}2 sg13_lv_pmos $pair tail$side]
-        lassign [row $x $ybase $p] px1 py1 px2 py2
+        lassign [row $x $ybase $p "" 1] px1 py1 px2 py2
         lappend wells [list tail$side $px1 $py1 $px2 $py2]
         set x [expr {$px2 + 3.0}]
     }
@@ -406,11 +406,11 @@ proc converter {} {
     set py2 [tcl::mathfunc::max [lindex $wells 0 4] [lindex $wells 1 4]]
     foreach well $wells {
         lassign $well net wx1 wy1 wx2
-        tap n $net $wx1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.3}]
-        well $wx1 $wy1 [expr {$wx2 + 0.6}] [expr {$py2 + 0.66}]
+        tap n $net $wx1 [expr {$wx2 + 0.6}] [expr {$y + 0.2}]
+        well $wx1 [expr {$y + 0.2}] [expr {$wx2 + 0.6}] $py2
     }
-    set y [channel gp2 [expr {$py2 + 1.1}] {inp - - inn - tailp tailn}]
-    straps $pins gp2 sdp2
+    set y [channel sdp2 [expr {$py2 + 0.5}] {tailp tailn mirp outp mirn outn}]
+    straps $pins sdp2 gp2
 
     # draw the mirror loads and power-down pulls
     set y [channel sdn [expr {$y + 1.0}] {avss mirp outp mirn outn}]
