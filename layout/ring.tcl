@@ -325,6 +325,7 @@ proc stage {} {
 
     set widest [tcl::mathfunc::max [rowwidth $t] [rowwidth $n] [rowwidth $p]]
     set centre [snap [expr {3.4 + $widest / 2}]]
+    # end the loads and pair where the tail ends, so the output tracks reach the jumpers directly
     set inner [snap [expr {$centre + ([rowwidth $t] - [rowwidth $n]) / 2}]]
 
     # draw the loads. Sources take the track next to the row, so their straps run beside no output strap.
@@ -367,6 +368,7 @@ proc stage {} {
     jumper outp $x 0 [expr {$knee + 0.15}]
     rect metal4 [expr {$x - 0.1}] [expr {$knee - 0.15}] [expr {$riser + 0.1}] [expr {$knee + 0.15}]
     rect metal4 [expr {$riser - 0.1}] [expr {$knee - 0.15}] [expr {$riser + 0.1}] $top
+
     # keep pctl and nbn off the turning axis, so the turned stages miss them
     set axis [expr {($xr + 2.8) / 2}]
     jumper pctl [expr {$axis - 0.9}] 0 $top
@@ -376,7 +378,7 @@ proc stage {} {
     jumper tail [expr {$axis + 0.9}]
     paint_tracks
     foreach net {avdd avss inp inn pctl nbn outp outn} {pin $net}
-    puts [format "stage drawn, %.2f x %.2f um" [expr {$xr + 2.4}] $top]
+    puts [format "stage drawn, %.2f x %.2f um" [expr {$riser + 0.1}] $top]
 }
 
 # Converter with both comparators in shared rows, pairs nearest the stage and inverters in a block of their own
@@ -484,7 +486,7 @@ proc converter {} {
     }
     paint_tracks
     foreach net {avdd avss pd pbias inp inn php phn} {pin $net}
-    puts [format "converter drawn, %.2f x %.2f um" [expr {$xr + 2.4}] $top]
+    puts [format "converter drawn, %.2f x %.2f um" [expr {$xr + 0.7 + $floor(pair) + $floor(riser)}] $top]
 }
 
 # Replica with the stage's rows, the nbn amplifier and its capacitor
