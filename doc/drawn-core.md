@@ -16,34 +16,41 @@ Stages 0 to 2 sit left to right above the spine, and stages 3 to 5 sit right to 
 turned by 180 degrees about the core centre, which mirrors it about both axes, so each stage's inputs face the
 previous stage and its outputs face the next. pctl (above the axis) and nbn (below it) run in metal5 along the spine
 and reach each stage through a metal4 drop. Each converter sits on the outer side of its stage, with its inputs
-in line with the stage outputs. The replica sits at the right end of the spine, with its 18 um by 18 um compensation
-capacitor on the far side. avdd, avss, pd and pbias run in metal5 across each band and meet in metal4 trunks on the
-left, where their ports are labelled.
+in line with the stage's output risers. The replica sits at the right end of the spine, with its 18 um by 18 um
+compensation capacitor on the far side. avdd, avss, pd and pbias run in metal5 across each band and meet in metal4
+trunks on the left, where their ports are labelled.
 
 ## Leaf cells
 
 Each leaf is built from rows of devices. Every finger is its own generator instance, so matched devices can be
 interleaved, and each row has a dummy at both ends with its gate, drain and source on the row's supply (or on the
-pair's tail, in the pair's own well). Gates are strapped in metal2 to metal3 tracks in the channel above a row, drains
-and sources to the channel below, and metal4 jumpers join a net's tracks and carry the cell's ports.
+pair's tail, in the pair's own well). Gates are strapped in metal2 to metal3 tracks in the channel on the gate side of
+a row, drains and sources to the channel on the other side, and metal4 jumpers join a net's tracks and carry the
+cell's ports. A diode-connected finger has its gate tied to its drain in metal1 inside the device, so its net needs
+no gate track.
 
 | Cell | Rows, bottom to top |
 |---|---|
-| stage | loads as Sn Dn Dp Sp Sp Dp Dn Sn, the input pair as A B B A in the tail's well, the tail as one 10-finger device |
-| converter | both input pairs as A B B A (each in its own tail's well), mirror loads as A B B A with the power-down pulls, the tails, and a block of the four inverters with the pulldowns' drains facing the pullups' drains |
+| stage | loads as Sn Dn Dp Sp Sp Dp Dn Sn, the input pair as A B B A in the tail's well with its gates below, the tail as one 14-finger device |
+| converter | both input pairs as A B B A (each in its own tail's well, gates below), mirror loads as A B B A with the power-down pulls, the tails, and a block of the four inverters with the pulldowns' drains facing the pullups' drains |
 | replica | loads and the nbn amplifier (its pair as A B B A), the replica pair, the pctl diode split on both sides of the tail, the nbn mirror and the power-down switches |
 
-Complementary tracks (outp and outn, inp and inn) have an empty track between them. A grounded track there would
-load both outputs, and a neighbour in antiphase would load them twice over.
+The stage's loads and pair end where the tail row ends, so the output tracks run only a short way to the output
+jumpers at the right edge. In both drain and source channels the row's own supply or tail takes the track next to the
+row, and outp and outn are two empty tracks apart. outn rises to the converter at the stage edge. outp stops at
+its highest track and steps 2.4 um further out before it rises, so the two risers stand 4.8 um apart. The input
+jumpers end at the pair's gate channel, which lies between the loads and the pair. The converter's gate channel lies
+at its lower edge, with both inputs on the tracks farthest from the pair and the tail tracks next to it.
 
 ## Stage to stage hops
 
-Every hop is 9.30 um of metal4 and crosses two quiet lines in metal5. The hops from stage 2 to 3 and from stage 5 to 0
-cross pctl and nbn, and the one from stage 5 to 0 also swaps outp and outn, with outn5 bridged over outp5 in metal5
+Every hop is 12.85 um of metal4 and crosses two quiet lines in metal5. The hops from stage 2 to 3 and from stage 5 to
+0 cross pctl and nbn, and the one from stage 5 to 0 also swaps outp and outn, with outn5 bridged over outp5 in metal5
 for 2.4 um. The in-row hops run under their row, where each wire crosses two stubs that drop from the nearer spine
-line. An in-row pair is nested, so its inner wire (outp) takes a loop into the gap between the stages to be as long
-as the outer one, and the hop from stage 2 to 3 takes a jog as long as the swap. The script prints every hop's length
-as it runs.
+line. An in-row pair is nested 1.2 um apart, so its inner wire (outp) takes a 3.6 um loop into the gap between the
+stages to be as long as the outer one, and the hop from stage 2 to 3 takes a jog as long as the swap. Outputs and
+inputs are both 2.4 um apart, which keeps the two crossing hops straight. The script prints every hop's length as it
+runs.
 
 ## Checking the core
 
@@ -65,21 +72,40 @@ closes uncrossed. LVS reports stage 0's pair wired to outp5 and outn5 the wrong 
 ## Results
 
 The figures below come from `signoff run signoff/ring.toml --only drc,lvs,pex` and from `signoff sim signoff/ring.toml
-phase` at each corner, all on the extracted core of commit "Adopt the widened ring tails and mirror the converter's
-comparators about its centre".
+phase` at each corner, all on the extracted core of commit "Print the drawn widths with the outp riser". The wiring
+per net is the sum of the capacitors that touch it in `build/extracted/ring.spice`.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
 | LVS, Magic and netgen | match |
-| Wiring (ring.wiring_fF) | 1736 fF in all |
-| Stage output to ground and quiet nets | 24.5 to 25.8 fF |
-| Stage outp to outn | 8.4 fF |
+| Wiring (ring.wiring_fF) | 1610 fF in all |
+| Stage output, all wiring | 17.2 to 18.0 fF |
+| Stage outp to outn | 3.9 to 4.1 fF |
+| Stage output to avss | 7.7 to 8.6 fF |
+| Converter tailp, tailn | 15.9 fF, 13.1 fF |
+| Converter outp, outn | 10.8 fF, 10.9 fF |
 | Phase pin (ph0 to ph5, ph6 to ph11) | 3.5 fF, 3.9 fF |
-| core_phase_spacing at typ_1p20V_25C | 2.38 degrees at 799.4 MHz, 122.9 uA (missed, limit 2) |
-| core_phase_spacing at slow_1p08V_0C | 7.21 degrees at 796.4 MHz, 141.9 uA (missed) |
-| core_phase_spacing at fast_1p32V_100C | 3.38 degrees at 799.8 MHz, 128.0 uA (missed) |
+| core_phase_spacing at typ_1p20V_25C | 0.82 degrees at 799.1 MHz, 84.1 uA (met, limit 2) |
+| core_phase_spacing at slow_1p08V_0C | 9.97 degrees at 798.7 MHz, 76.6 uA (missed) |
+| core_phase_spacing at fast_1p32V_100C | 0.66 degrees at 799.7 MHz, 88.5 uA (met) |
 
-At typical every spacing lies within 0.4 degrees of 30 except ph5 to ph6 (27.7) and ph11 to ph0 (32.4), so the
-converters still put ph6 to ph11 about 8 ps early against ph0 to ph5. The p side of each converter carries more wire
-(outp 12.7 fF against 11.4 fF on outn, tailp 21.1 fF against 16.6 fF on tailn), which is the next thing to even out.
+Before the redraw the same runs gave 2.38, 7.21 and 3.38 degrees at 122.9, 141.9 and 128.0 uA. The slow corner is
+now worse although it needs about half the current (see `failures/core-slow-spacing.md`).
+
+Extracting the stage and the converter on their own in Magic splits the 17.2 fF on outp0 into about 8.7 fF in its
+own stage (about 6 fF of it in the load and pair rows themselves), 2.9 fF in the next stage's inputs, 4.6 fF in the
+converter's inputs and 1 fF in the hop and the links between the cells. The goal of 12 fF per output and 2 fF between
+outp and outn is not reached.
+
+With an ideal control current the extracted ring runs as follows. The stage outputs are counted, because above about
+950 MHz at slow the converters no longer follow (see `failures/converter-top-frequency.md`).
+
+| Control current | ss, 1.08 V, 0 C | tt, 1.2 V, 25 C |
+|---|---|---|
+| 60 uA | 648 MHz | 583 MHz |
+| 80 uA | 826 MHz | |
+| 100 uA | 956 MHz | 926 MHz |
+| 140 uA | 1079 MHz | 1202 MHz |
+| 180 uA | 1115 MHz | |
+| 200 uA | | 1436 MHz |

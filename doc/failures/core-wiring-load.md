@@ -9,5 +9,10 @@ side had 30 fF between outp and outn, and the empty tracks and wider jumper spac
 
 As a result the extracted ring needs about twice the control current of the schematic for 800 MHz: 122.9 uA at
 typ_1p20V_25C and 141.9 uA at slow_1p08V_0C in the core phase bench, against 56 uA as the schematic's starting point.
-This is not fixed yet. It bears on the tuning range, the supply current and the replica loop, which were sized with
-the 4 fF estimate.
+The core was then redrawn for less wire on the ring nodes. Diode gates are tied to their drains in metal1, the rows
+end beside the output jumpers, the input jumpers stop at the pair's gate channel, both pairs have their gates toward
+their inputs, complementary tracks and jumpers stand further apart, and supply and tail tracks lie next to their rows.
+The extraction now gives 17.2 to 18.0 fF on each stage output, 3.9 to 4.1 fF of it between outp and outn, and the
+core phase bench needs 84.1 uA for 800 MHz at typ_1p20V_25C. That is still about four times the estimate, mostly in
+the rows themselves and in the converter inputs. The tuning range, the supply current and the replica loop were sized
+with the 4 fF estimate and have not been checked against the redrawn core.
