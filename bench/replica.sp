@@ -1,5 +1,5 @@
 Replica bias loop gain
-.param ictl=122.9u
+.param ictl=84u
 
 * supplies and bias stand-ins
 vavdd avdd 0 {vdd}
@@ -34,8 +34,8 @@ xopen avdd avss pctl vsw nbias nbn nbnload replicaopen
 lbreak nbn nbnload 1G
 cbreak nbnload inject 1
 vinject inject 0 dc 0 ac 1
-* nbn wiring of the drawn core (extracted 134 fF, 52 fF of it to pctl), all to avss here
-cwirenbn nbn avss 134f
+* nbn wiring of the drawn core (extracted 128 fF, 53 fF of it to pctl), all to avss here
+cwirenbn nbn avss 128f
 xstage0 avdd avss vsw avss pctl nbn s0p s0n stage
 xstage1 avdd avss avss vsw pctl nbn s1p s1n stage
 xstage2 avdd avss vsw avss pctl nbn s2p s2n stage
@@ -46,14 +46,14 @@ xstage5 avdd avss avss vsw pctl nbn s5p s5n stage
 * the real cell at the same bias, to check the copy
 iictlcheck pctlcheck avss {ictl}
 xcheck avdd avss pd pctlcheck vsw nbias nbncheck replica
-cwirecheck nbncheck avss 134f
+cwirecheck nbncheck avss 128f
 
 .control
 set num_threads=1
 set worst = 1000
 set failed = 0
 * near the low end (about twice the OTA floor), the 800 MHz point and the OTA top, as in the first cut scaled with the OTA
-foreach current 36u 123u 228u
+foreach current 24u 84u 156u
   alterparam ictl = $current
   reset
   op

@@ -31,7 +31,7 @@ set size(converter,tail)   {24 1 4}
 set size(converter,pair)   {2 0.13 2}
 set size(converter,mirror) {1 0.3 2}
 set size(converter,pd)     {0.15 0.13 1}
-set size(converter,inv1p)  {0.4 0.13 1}
+set size(converter,inv1p)  {0.6 0.13 1}
 set size(converter,inv1n)  {1 0.3 1}
 set size(converter,inv2p)  {1.5 0.13 1}
 set size(converter,inv2n)  {0.5 0.13 1}

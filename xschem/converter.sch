@@ -16,8 +16,9 @@ balance near the
 inverter threshold} 250 0 0 0 0.2 0.2 {}
 T {matched to mmirp1} 450 20 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 20 0 0 0.2 0.2 {}
-T {weak pull-up, trips
-low on the rising edge} 810 -275 0 0 0.2 0.2 {}
+T {weak pull-up, trips low;
+0.6 um follows 950 MHz at slow,
+wider stops the pins at fast} 810 -275 0 0 0.2 0.2 {}
 T {strong pull-down,
 L for a low threshold} 810 -20 0 0 0.2 0.2 {}
 T {drives the pin buffer
@@ -32,8 +33,9 @@ balance near the
 inverter threshold} 250 560 0 0 0.2 0.2 {}
 T {matched to mmirn1} 450 580 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 580 0 0 0.2 0.2 {}
-T {weak pull-up, trips
-low on the rising edge} 810 285 0 0 0.2 0.2 {}
+T {weak pull-up, trips low;
+0.6 um follows 950 MHz at slow,
+wider stops the pins at fast} 810 285 0 0 0.2 0.2 {}
 T {strong pull-down,
 L for a low threshold} 810 540 0 0 0.2 0.2 {}
 T {drives the pin buffer
@@ -158,7 +160,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 460 -150 0 1 {name=minp2 l=0.13u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -20 0 1 {name=mmirp1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -20 0 0 {name=mmirp2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -20 0 0 {name=mpdp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=minvp1p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=minvp1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=minvp1n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -200 0 0 {name=minvp2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=minvp2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -168,7 +170,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 460 410 0 1 {name=minn2 l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 540 0 1 {name=mmirn1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 540 0 0 {name=mmirn2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 540 0 0 {name=mpdn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=minvn1p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=minvn1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=minvn1n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 360 0 0 {name=minvn2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 500 0 0 {name=minvn2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -116,9 +116,9 @@ which CI prints before each run.
 | chargepump | Differential pump, Icp 25 uA copied from nflat, cascoded sinks trimmed by cmctl, off branches steered to a dummy node | about 130 uA |
 | filter | fp, R/2, C1, R/2, fn with C2 from each side to avss (6 kohm, 20 pF, 2 pF); a follower-leg vcm buffer on during init only; force switches | buffer 150 uA during init |
 | cmfb | Two degenerated gate-sensing pairs against vcm, driving the pump's sink trim | 25 uA |
-| ota | Degenerated NMOS pair with long split tails copied from nflat (about 50 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 110 uA |
+| ota | Degenerated NMOS pair with long split tails copied from nflat (about 73 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 160 uA |
 | replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 50 uA |
-| stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 77 uA each |
+| stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 120 uA each |
 | converter | Two PMOS comparators with swapped inputs and NMOS mirror loads, each with two inverters | about 130 uA each |
 | pfd | Two sg13g2_dfrbp_1 with D high, reset by NOR(AND(up, dn), rst) in one sg13g2_a21oi_1 | |
 | divider | Three sg13g2_dfrbp_1 ripple toggles, divide by 8 | |
@@ -126,7 +126,7 @@ which CI prints before each run.
 
 The ring closes crossed (stage 0 takes stage 5's outputs swapped), so outp of stage k rises at k times 30 degrees and
 converter k gives ph(k) and its complement ph(k+6). The levels above the leaves are `spice/ring.spice` (replica, six
-stages, six converters and the estimated wire loads), `spice/vco.spice` (OTA and ring), `spice/core.spice` (every analog
+stages and six converters, the schematic of the drawn core), `spice/vco.spice` (OTA and ring), `spice/core.spice` (every analog
 block) and `spice/azolock.spice` (the macro, with the logic on dvdd). The production test controller is not built yet,
 so the macro has no test pins and its force inputs are held off.
 
@@ -152,9 +152,12 @@ so the macro has no test pins and its force inputs are held off.
 
 The ring, its replica and the six converters are drawn in Magic by `layout/ring.tcl` (`make layout`), as described in
 `doc/drawn-core.md`. Stage k+3 is stage k turned about the core's centre, pairs and loads are common-centroid with dummies,
-pctl and nbn run as a spine, and every stage-to-stage hop is 9.30 um of metal4 with two crossings. The core passes the
-kit's DRC and LVS in `signoff/ring.toml`, and is extracted with capacitance only. Its own phase row is not met yet, and
-the models configuration still simulates the wire-loaded schematic ring (see the open items).
+pctl and nbn run as a spine, and every stage-to-stage hop is 12.85 um of metal4 with the same crossings. The core passes
+the kit's DRC and LVS in `signoff/ring.toml`, and is extracted with capacitance only. In `signoff/azolock.toml` the cell
+ring carries its layout, so every bench that instantiates the ring (release, held, tuning, phase, startup, supply and
+the others) simulates the extracted core. The leaves stage, replica and converter stay in the leaf list only for the
+benches that judge one leaf alone (the replica loop and the stage noise), which carry the extracted wiring as
+capacitors. The core's own phase row, core_phase_spacing, gave 1.73 degrees at slow with the converters' 0.6 um first pull-up (`signoff sim signoff/ring.toml phase --corner slow_1p08V_0C`, 2026-12-23).
 
 ![Drawn ring core](doc/ring_layout.png)
 

@@ -1,7 +1,7 @@
 # Attempts on unmet rows
 
 A row that is still missed stays in the open list with its best figure. Each attempt below names the change, the run
-that measured it and the figure. All figures are from the schematic with estimated wire loads.
+that measured it and the figure. The figures up to the drawn core's adoption are from the schematic with estimated wire loads. From the commit "Simulate the extracted ring core in the models configuration" on, the ring in every whole-loop and oscillator bench is the extracted core.
 
 ## held_lock and period_jitter
 

@@ -7,7 +7,7 @@ at the top of the script, so a resized leaf is drawn again by editing those line
 
 You build the core with `make layout`. It runs Magic in batch in `build/layout`, where it writes `ring.mag` and the
 generated device cells, and it writes `build/layout/ring.spice`, the schematic that LVS compares against: the ring
-without its estimated wire loads, followed by the stage, replica and converter subcircuits netlisted from xschem.
+of `spice/ring.spice`, followed by the stage, replica and converter subcircuits netlisted from xschem.
 `make test` builds the core before it runs signoff.
 
 ## Floorplan
@@ -87,7 +87,7 @@ per net is the sum of the capacitors that touch it in `build/extracted/ring.spic
 | Converter outp, outn | 10.8 fF, 10.9 fF |
 | Phase pin (ph0 to ph5, ph6 to ph11) | 3.5 fF, 3.9 fF |
 | core_phase_spacing at typ_1p20V_25C | 0.82 degrees at 799.1 MHz, 84.1 uA (met, limit 2) |
-| core_phase_spacing at slow_1p08V_0C | 9.97 degrees at 798.7 MHz, 76.6 uA (missed) |
+| core_phase_spacing at slow_1p08V_0C | 9.97 degrees at 798.7 MHz, 76.6 uA (missed); 1.73 degrees at 798.2 MHz, 76.6 uA (met) with the converters' 0.6 um first pull-up |
 | core_phase_spacing at fast_1p32V_100C | 0.66 degrees at 799.7 MHz, 88.5 uA (met) |
 
 Before the redraw the same runs gave 2.38, 7.21 and 3.38 degrees at 122.9, 141.9 and 128.0 uA. The slow corner is
