@@ -18,7 +18,8 @@ Every figure below is the worst over the corners that its row names (typ_1p20V_2
 fast_1p32V_100C). The table is still the one of the CI run of 2026-12-23 before the drawn core entered the loop, so
 its figures come from the transistor-level schematic with estimated wire loads. Since then every bench that
 instantiates the ring simulates the extracted core, and the CI run of the extracted core had not finished when this
-was written. Its first figures, from the runs that had ended: phase_spacing 0.81, 1.79 and 0.99 degrees at typical,
+was written. Its first figures, from the runs that had ended: release_lock 0.165% at typical; held_lock 0.215% at typical and
+0.418% at fast, with period_jitter 27.9 and 12.2 ps and no figure at slow; phase_spacing 0.81, 1.79 and 0.99 degrees at typical,
 slow and fast; tuning 791 MHz at fp = fn at typical (685 at fast, no edges at slow) and a forced top of 1285 MHz at
 typical; replica_phase_margin 59.2 degrees at worst; bias_startup and replica_startup 51 and 74 ns at worst at typical
 and fast, with no figure at slow (see the open items). None comes from the model, which is not written yet.
