@@ -125,7 +125,10 @@ def held_deck(control, vcm, refdelay, stop, quiet=False):
     """The whole macro from its locked state; quiet runs with the reference held low."""
     # the ring comes from signoff's netlist (the extracted core), so the fixture's schematic copy is left out
     fixture = (ROOT / "bench" / "macro_fixture.sp").read_text()
-    fixture = fixture.replace(".include ../spice/ring.spice\n", "").replace("../spice/", f"{ROOT / 'spice'}/")
+    ring_include = ".include ../spice/ring.spice\n"
+    if ring_include not in fixture:
+        fail("the macro fixture no longer includes ../spice/ring.spice, so the extracted ring may be shadowed")
+    fixture = fixture.replace(ring_include, "").replace("../spice/", f"{ROOT / 'spice'}/")
     states = [f"v(xdut.xseq.{flop}.net5)={{dvdd}} v(xdut.xseq.{flop}.net6)=0" for flop in SEQUENCER_FLOPS]
     states += [f"v(xdut.{flop}.net5)=0 v(xdut.{flop}.net6)={{dvdd}}" for flop in CLEARED_FLOPS]
     initial = "\n".join(f".ic {state}" for state in states)

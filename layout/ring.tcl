@@ -475,7 +475,8 @@ proc converter {} {
     set top [expr {$y + 0.3}]
     set xr [expr {max($nx2, $pairs, $tx2) + 1.0}]
     jumper inn [expr {$xr + 0.6}] 0 [expr {$tracks(gp2,inn) + 0.15}]
-    jumper inp [expr {$xr + 0.6 + $floor(pair) + $floor(riser)}] 0 [expr {$tracks(gp2,inp) + 0.15}]
+    set xinp [expr {$xr + 0.6 + $floor(pair) + $floor(riser)}]
+    jumper inp $xinp 0 [expr {$tracks(gp2,inp) + 0.15}]
     foreach net {mirp outp tailp bufp php} offset {4.2 3.0 1.8 5.4 6.6} {
         set other [string map {mirp mirn outp outn tailp tailn bufp bufn php phn} $net]
         jumper $net [expr {$centre - $offset}]
@@ -486,7 +487,7 @@ proc converter {} {
     }
     paint_tracks
     foreach net {avdd avss pd pbias inp inn php phn} {pin $net}
-    puts [format "converter drawn, %.2f x %.2f um" [expr {$xr + 0.7 + $floor(pair) + $floor(riser)}] $top]
+    puts [format "converter drawn, %.2f x %.2f um" [expr {$xinp + 0.1}] $top]
 }
 
 # Replica with the stage's rows, the nbn amplifier and its capacitor
