@@ -1,7 +1,7 @@
 Stage noise and a thermal cycle jitter estimate
 .include ../spice/ring.spice
 
-.param ictl=84u
+.param ictl=88.6u
 
 * supplies and bias stand-ins
 vavdd avdd 0 {vdd}

@@ -10,7 +10,8 @@ Azolock lock from power-down release
 
 .control
 set num_threads=1
-tran 5p 520n
+* at most 20 ps a step: the ring edges still take several steps, and the run fits its time on the extracted core
+tran 5p 520n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata release.txt v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.vcm) v(xdut.rst)

@@ -1,5 +1,5 @@
 Replica bias loop gain
-.param ictl=84u
+.param ictl=88.6u
 
 * supplies and bias stand-ins
 vavdd avdd 0 {vdd}
@@ -53,7 +53,7 @@ set num_threads=1
 set worst = 1000
 set failed = 0
 * near the low end (about twice the OTA floor), the 800 MHz point and the OTA top, as in the first cut scaled with the OTA
-foreach current 24u 84u 156u
+foreach current 24u 88.6u 156u
   alterparam ictl = $current
   reset
   op

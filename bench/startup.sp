@@ -5,6 +5,7 @@ Bias and replica start-up from power-down release
 
 * supplies and power-down edge
 .csparam level={vdd / 2}
+.csparam supply={vdd}
 Vavdd avdd 0 {vdd}
 Vpd pddrive 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 Rpd pddrive pd 1k
@@ -135,6 +136,8 @@ let flat = i(Vflatcopy)
 let flatfinal = flat[last]
 let vcmfinal = v(vcm)[last]
 let vswfinal = v(vsw)[last]
+* pbias sets the converters' current; its final value is compared as a voltage below avdd
+let pbiasfinal = v(pbias)[last]
 
 let corelast = 0
 let replicalast = 0
@@ -143,6 +146,7 @@ let pctllast = 0
 let flatlast = 0
 let vcmlast = 0
 let vswlast = 0
+let pbiaslast = 0
 let index = 0
 while index < n
   if time[index] > release
@@ -167,6 +171,9 @@ while index < n
     if abs(v(vsw)[index] - vswfinal) > 0.01 * vswfinal
       let vswlast = time[index]
     end
+    if abs(v(pbias)[index] - pbiasfinal) > 0.01 * ($&supply - pbiasfinal)
+      let pbiaslast = time[index]
+    end
   end
   let index = index + 1
 end
@@ -178,6 +185,8 @@ let pctl_ns = (pctllast - release) * 1e9
 let nflat_ns = (flatlast - release) * 1e9
 let vcm_ns = (vcmlast - release) * 1e9
 let vsw_ns = (vswlast - release) * 1e9
+let pbias_ns = (pbiaslast - release) * 1e9
+let pbias_v = pbiasfinal
 let vcm_v = vcmfinal
 let vsw_v = vswfinal
 let nbias_ua = copyfinal * 1e6
@@ -190,6 +199,8 @@ echo "replica_ns = $&replica_ns"
 echo "replica_nbn_v = $&replicafinal"
 echo "vcm_ns = $&vcm_ns"
 echo "vsw_ns = $&vsw_ns"
+echo "pbias_ns = $&pbias_ns"
+echo "pbias_v = $&pbias_v"
 echo "nflat_ns = $&nflat_ns"
 echo "pctl_ns = $&pctl_ns"
 echo "nbn_ns = $&nbn_ns"

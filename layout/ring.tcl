@@ -27,14 +27,16 @@ set size(replica,nbnoff) {1 0.13 1}
 set size(replica,cap)    {18 18}
 
 # Converter sizes for each comparator
-set size(converter,tail)   {24 1 4}
+set size(converter,tail)   {36 1 6}
 set size(converter,pair)   {2 0.13 2}
 set size(converter,mirror) {1 0.3 2}
 set size(converter,pd)     {0.15 0.13 1}
-set size(converter,inv1p)  {0.6 0.13 1}
-set size(converter,inv1n)  {1 0.3 1}
-set size(converter,inv2p)  {1.5 0.13 1}
-set size(converter,inv2n)  {0.5 0.13 1}
+set size(converter,inv1p)  {0.8 0.13 1}
+set size(converter,inv1n)  {0.5 0.13 1}
+set size(converter,inv2p)  {2 0.13 1}
+set size(converter,inv2n)  {0.8 0.13 1}
+set size(converter,latp)   {0.3 0.13 1}
+set size(converter,latn)   {0.15 0.13 1}
 
 # Floorplan (um)
 set floor(gap) 3.0
@@ -387,7 +389,7 @@ proc converter {} {
     begin converter
     array unset span
     set x0 1.0
-    foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n} {set $key $size(converter,$key)}
+    foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n latp latn} {set $key $size(converter,$key)}
 
     # draw each input pair in its own tail's well, with its gates below
     set y [channel gp2 0 {inp - - inn - tailp tailn}]
@@ -454,6 +456,8 @@ proc converter {} {
     tap p avss [expr {$centre - 4.5}] [expr {$centre + 4.5}] [expr {$y + 0.2}]
     set n [list [list minvp2n sg13_lv_nmos [finger $inv2n] bufp php avss] \
         [list minvp1n sg13_lv_nmos [finger $inv1n] outp bufp avss] \
+        [list mlatpn sg13_lv_nmos [finger $latn] bufn bufp avss] \
+        [list mlatnn sg13_lv_nmos [finger $latn] bufp bufn avss] \
         [list minvn1n sg13_lv_nmos [finger $inv1n] outn bufn avss] \
         [list minvn2n sg13_lv_nmos [finger $inv2n] bufn phn avss]]
     lassign [row $x0 [expr {$y + 0.9}] $n $centre 1] ix1 iy1 ix2 iy2
@@ -463,6 +467,8 @@ proc converter {} {
     set pins {}
     set p [list [list minvp2p sg13_lv_pmos [finger $inv2p] bufp php avdd] \
         [list minvp1p sg13_lv_pmos [finger $inv1p] outp bufp avdd] \
+        [list mlatpp sg13_lv_pmos [finger $latp] bufn bufp avdd] \
+        [list mlatnp sg13_lv_pmos [finger $latp] bufp bufn avdd] \
         [list minvn1p sg13_lv_pmos [finger $inv1p] outn bufn avdd] \
         [list minvn2p sg13_lv_pmos [finger $inv2p] bufn phn avdd]]
     lassign [row $x0 [expr {$y + 0.6}] $p $centre] jx1 jy1 jx2 jy2

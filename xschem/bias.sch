@@ -60,12 +60,15 @@ T {cascode against avdd} 2710 -335 0 0 0.2 0.2 {}
 T {output diode, unit size} 2710 5 0 0 0.2 0.2 {}
 T {nbias to avss
 in power-down} 2890 5 0 0 0.2 0.2 {}
-T {output diode,
-unit size} 3130 -455 0 0 0.2 0.2 {}
+T {output diode, four units: 40 uA
+settles the converters' tails
+(4 pF of gate) in a few ns} 3130 -455 0 0 0.2 0.2 {}
 T {pbias to avdd
 in power-down} 3330 -470 0 0 0.2 0.2 {}
 T {cascode against avdd} 3205 -190 0 0 0.2 0.2 {}
-T {1:1 copy of the core} 3130 5 0 0 0.2 0.2 {}
+T {four copies of nflat, so the
+converters' current is flat
+over temperature} 3130 5 0 0 0.2 0.2 {}
 T {2.5 uA into the sense device} 330 495 0 0 0.2 0.2 {}
 T {mirrors the share} 590 495 0 1 0.2 0.2 {}
 T {dominant pole of
@@ -261,7 +264,7 @@ N 3120 -180 3128 -180 {lab=avss}
 N 3128 -180 3128 -135 {lab=avss}
 N 3128 -135 3150 -135 {lab=avss}
 N 3120 -150 3120 -70 {lab=pfeedsource}
-N 3060 -40 3080 -40 {lab=ncore}
+N 3060 -40 3080 -40 {lab=nflat}
 N 3120 -40 3120 -10 {lab=avss}
 N 3120 -10 3120 200 {lab=avss}
 N 0 350 2620 350 {lab=avdd}
@@ -423,7 +426,7 @@ C {lab_pin.sym} 2940 -40 0 1 {name=l34 lab=pd}
 C {lab_pin.sym} 3360 -500 0 1 {name=l35 lab=pdb}
 C {lab_pin.sym} 3060 -180 0 0 {name=l36 lab=ncasc}
 C {lab_pin.sym} 3150 -135 0 1 {name=l37 lab=avss}
-C {lab_pin.sym} 3060 -40 0 0 {name=l38 lab=ncore}
+C {lab_pin.sym} 3060 -40 0 0 {name=l38 lab=nflat}
 C {lab_pin.sym} 0 350 0 0 {name=l39 lab=avdd}
 C {lab_pin.sym} 0 800 0 0 {name=l40 lab=pd}
 C {lab_pin.sym} 260 450 0 0 {name=l41 lab=pcore}
@@ -460,9 +463,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -500 0 0 {name=Mnfeed l=1u w=6u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -380 0 0 {name=Mnfeedcas l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -40 0 0 {name=Mnbias l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -40 0 1 {name=Mnclamp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -40 0 0 {name=Mpfeed l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=Mpfeedcas l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -500 0 0 {name=Mpbias l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -40 0 0 {name=Mpfeed l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=Mpfeedcas l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -500 0 0 {name=Mpbias l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -500 0 1 {name=Mpclamp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=Mshareref l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 1 {name=Msense l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -7,7 +7,8 @@ E {}
 T {Ring to CMOS converter} -200 -520 0 0 0.6 0.6 {}
 T {comparator for php} 130 -460 0 0 0.3 0.3 {}
 T {comparator for phn} 130 95 0 0 0.3 0.3 {}
-T {40 uA, four pbias units} 400 -300 0 0 0.2 0.2 {}
+T {60 uA, six pbias units: the comparator
+slews its output fast enough at slow} 400 -300 0 0 0.2 0.2 {}
 T {wide for gain on the
 small ring swing} 155 -205 0 1 0.2 0.2 {}
 T {matched to minp1} 530 -165 0 0 0.2 0.2 {}
@@ -16,16 +17,17 @@ balance near the
 inverter threshold} 250 0 0 0 0.2 0.2 {}
 T {matched to mmirp1} 450 20 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 20 0 0 0.2 0.2 {}
-T {weak pull-up, trips low;
-0.6 um follows 950 MHz at slow,
-wider stops the pins at fast} 810 -275 0 0 0.2 0.2 {}
-T {strong pull-down,
-L for a low threshold} 810 -20 0 0 0.2 0.2 {}
-T {drives the pin buffer
-and 10 fF of wire} 1010 -275 0 0 0.2 0.2 {}
-T {weak pull-down, light load
-on the first inverter} 1010 -20 0 0 0.2 0.2 {}
-T {40 uA, four pbias units} 400 260 0 0 0.2 0.2 {}
+T {trips near the middle of the
+comparator swing; the keeper
+holds the pins at fast} 810 -275 0 0 0.2 0.2 {}
+T {short pull-down, light load
+on the comparator output} 810 -20 0 0 0.2 0.2 {}
+T {drives the pin buffer and
+10 fF of wire at 2 GHz} 1010 -275 0 0 0.2 0.2 {}
+T {pull-down sized for
+the pin's fall at slow} 1010 -20 0 0 0.2 0.2 {}
+T {60 uA, six pbias units: the comparator
+slews its output fast enough at slow} 400 260 0 0 0.2 0.2 {}
 T {swapped inputs} 155 355 0 1 0.2 0.2 {}
 T {matched to minn1} 530 395 0 0 0.2 0.2 {}
 T {mirror load, sets the
@@ -33,15 +35,15 @@ balance near the
 inverter threshold} 250 560 0 0 0.2 0.2 {}
 T {matched to mmirn1} 450 580 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 580 0 0 0.2 0.2 {}
-T {weak pull-up, trips low;
-0.6 um follows 950 MHz at slow,
-wider stops the pins at fast} 810 285 0 0 0.2 0.2 {}
-T {strong pull-down,
-L for a low threshold} 810 540 0 0 0.2 0.2 {}
-T {drives the pin buffer
-and 10 fF of wire} 1010 285 0 0 0.2 0.2 {}
-T {weak pull-down, light load
-on the first inverter} 1010 540 0 0 0.2 0.2 {}
+T {trips near the middle of the
+comparator swing; the keeper
+holds the pins at fast} 810 285 0 0 0.2 0.2 {}
+T {short pull-down, light load
+on the comparator output} 810 540 0 0 0.2 0.2 {}
+T {drives the pin buffer and
+10 fF of wire at 2 GHz} 1010 285 0 0 0.2 0.2 {}
+T {pull-down sized for
+the pin's fall at slow} 1010 540 0 0 0.2 0.2 {}
 N -200 -400 1000 -400 {lab=avdd}
 N 120 60 1000 60 {lab=avss}
 N 120 160 1000 160 {lab=avdd}
@@ -154,26 +156,26 @@ C {lab_pin.sym} 260 -300 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 580 -20 0 0 {name=l4 lab=pd}
 C {lab_pin.sym} 260 260 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 580 540 0 0 {name=l6 lab=pd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=mtailp l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=mtailp l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -150 0 0 {name=minp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -150 0 1 {name=minp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -20 0 1 {name=mmirp1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -20 0 0 {name=mmirp2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -20 0 0 {name=mpdp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=minvp1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=minvp1n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 -200 0 0 {name=minvp2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=minvp2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=mtailn l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=minvp1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=minvp1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -200 0 0 {name=minvp2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=minvp2n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=mtailn l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 410 0 0 {name=minn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 410 0 1 {name=minn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 540 0 1 {name=mmirn1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 540 0 0 {name=mmirn2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 540 0 0 {name=mpdn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=minvn1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=minvn1n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 360 0 0 {name=minvn2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 500 0 0 {name=minvn2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=minvn1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=minvn1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 360 0 0 {name=minvn2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 500 0 0 {name=minvn2n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 260 -220 0 0 {name=w1 lab=tailp}
 C {lab_wire.sym} 380 -20 0 0 {name=w2 lab=mirp}
 C {lab_wire.sym} 540 -100 0 0 {name=w3 lab=outp}
@@ -182,3 +184,41 @@ C {lab_wire.sym} 260 340 0 0 {name=w5 lab=tailn}
 C {lab_wire.sym} 380 540 0 0 {name=w6 lab=mirn}
 C {lab_wire.sym} 540 460 0 0 {name=w7 lab=outn}
 C {lab_wire.sym} 900 430 0 0 {name=w8 lab=bufn}
+T {cross-coupled keeper: the later
+comparator follows the crossing
+of outp and outn, minimum devices
+so the first inverters overpower it} 1330 -380 0 0 0.2 0.2 {}
+T {keeper, drives bufp} 1440 -230 0 0 0.2 0.2 {}
+T {keeper, drives bufn} 1440 330 0 0 0.2 0.2 {}
+N 1420 -260 1420 -230 {lab=avdd}
+N 1420 -230 1420 -200 {lab=avdd}
+N 1420 -170 1420 -90 {lab=bufp}
+N 1420 -60 1420 -30 {lab=avss}
+N 1420 -30 1420 0 {lab=avss}
+N 1350 -200 1350 -60 {lab=bufn}
+N 1350 -200 1380 -200 {lab=bufn}
+N 1350 -60 1380 -60 {lab=bufn}
+N 1320 -130 1350 -130 {lab=bufn}
+N 1420 -130 1480 -130 {lab=bufp}
+N 1420 300 1420 330 {lab=avdd}
+N 1420 330 1420 360 {lab=avdd}
+N 1420 390 1420 470 {lab=bufn}
+N 1420 500 1420 530 {lab=avss}
+N 1420 530 1420 560 {lab=avss}
+N 1350 360 1350 500 {lab=bufp}
+N 1350 360 1380 360 {lab=bufp}
+N 1350 500 1380 500 {lab=bufp}
+N 1320 430 1350 430 {lab=bufp}
+N 1420 430 1480 430 {lab=bufn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=mlatpp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=mlatpn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 360 0 0 {name=mlatnp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=mlatnn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -260 3 0 {name=l7 lab=avdd}
+C {lab_pin.sym} 1420 0 1 0 {name=l8 lab=avss}
+C {lab_pin.sym} 1320 -130 0 0 {name=l9 lab=bufn}
+C {lab_pin.sym} 1480 -130 0 1 {name=l10 lab=bufp}
+C {lab_pin.sym} 1420 300 3 0 {name=l11 lab=avdd}
+C {lab_pin.sym} 1420 560 1 0 {name=l12 lab=avss}
+C {lab_pin.sym} 1320 430 0 0 {name=l13 lab=bufp}
+C {lab_pin.sym} 1480 430 0 1 {name=l14 lab=bufn}
