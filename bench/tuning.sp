@@ -39,13 +39,15 @@ Ikick 0 xvco.xring.outp0 pulse(0 20u 15n 0.1n 0.1n 0.3n 10n 20)
 .control
 set num_threads=1
 
-* sweep fp - fn at the points the rows need, 4 periods after the wake-up has settled
+* sweep fp - fn at the points the rows need, 4 periods after the wake-up has settled; the forced ends below close
+* the monotonic check at both ends of the range
 * Shell variables carry the state, because each tran starts a new plot that hides the last one's vectors.
 set previous = 0
 set monotonic = 1
 set point = 0
 set centre = 0
-foreach control -0.6 -0.3 0 0.3 0.6
+set lowest = 0
+foreach control -0.3 0 0.3
   alterparam control = $control
   reset
   tran 20p 320n
@@ -58,7 +60,10 @@ foreach control -0.6 -0.3 0 0.3 0.6
     let frequency = 4 / (last - first) / 1e6
   end
   echo "sweep_mhz = $&frequency at $control V"
-  if $point = 2
+  if $point = 0
+    set lowest = "$&frequency"
+  end
+  if $point = 1
     set centre = "$&frequency"
   end
   if frequency <= $previous
@@ -69,7 +74,6 @@ foreach control -0.6 -0.3 0 0.3 0.6
   set point = "$&next"
 end
 echo "centre_mhz = $centre"
-echo "monotonic = $monotonic"
 
 * force each end
 alterparam forced = 1
@@ -86,6 +90,9 @@ if last > first
   let fmin = 4 / (last - first) / 1e6
 end
 echo "fmin_mhz = $&fmin"
+if fmin >= $lowest
+  set monotonic = 0
+end
 
 alterparam forcehigh = 1
 reset
@@ -99,6 +106,10 @@ if last > first
   let fmax = 4 / (last - first) / 1e6
 end
 echo "fmax_mhz = $&fmax"
+if fmax <= $previous
+  set monotonic = 0
+end
+echo "monotonic = $monotonic"
 .endc
 
 .end

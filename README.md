@@ -118,14 +118,14 @@ which CI prints before each run.
 
 | Block | Circuit | Current at typical |
 |---|---|---|
-| bias | Constant-gm core with a start-up leg that stays on until the core is near half its current, nbias and pbias mirrors, a temperature-flat current (constant-gm plus a Vgs/R share) that sets vcm (0.60 V) and vsw (0.50 V) in rppd and is mirrored out as nflat (about 11 uA) | |
+| bias | Constant-gm core with a start-up leg that stays on until the core is near half its current, nbias and pbias mirrors, a temperature-flat current (constant-gm plus a Vgs/R share) that sets vcm (0.60 V) and vsw (0.50 V) in rppd and is mirrored out as nflat (about 11 uA); pbias is a four-unit diode fed with four copies of nflat (40 uA), for the converters' tails | |
 | chargepump | Differential pump, Icp 25 uA copied from nflat, cascoded sinks trimmed by cmctl, off branches steered to a dummy node | about 130 uA |
 | filter | fp, R/2, C1, R/2, fn with C2 from each side to avss (6 kohm, 20 pF, 2 pF); a follower-leg vcm buffer on during init only; force switches | buffer 150 uA during init |
 | cmfb | Two degenerated gate-sensing pairs against vcm, driving the pump's sink trim | 25 uA |
-| ota | Degenerated NMOS pair with long split tails copied from nflat (about 73 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 160 uA |
+| ota | Degenerated NMOS pair with long split tails copied from nflat (about 78 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 170 uA |
 | replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 50 uA |
 | stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 120 uA each |
-| converter | Two PMOS comparators with swapped inputs and NMOS mirror loads, each with two inverters | about 130 uA each |
+| converter | Two PMOS comparators (60 uA tails) with swapped inputs and NMOS mirror loads, each with two inverters, and a cross-coupled keeper between the two first inverters | about 120 uA of tail each, plus switching |
 | pfd | Two sg13g2_dfrbp_1 with D high, reset by NOR(AND(up, dn), rst) in one sg13g2_a21oi_1 | |
 | divider | Three sg13g2_dfrbp_1 ripple toggles, divide by 8 | |
 | sequencer | Clock gate on ref enabled by pd low, two-flop synchroniser, six-cycle init, rst released with init | |
@@ -143,16 +143,17 @@ so the macro has no test pins and its force inputs are held off.
 | release | The whole macro from pd release with every filter node at 0 V, 500 ns, at every corner |
 | held | An open-loop search of fp minus fn for 800 MHz on the oscillator, then the whole macro for 300 ns from that filter voltage with its wake-up sequence done, the reference aligned with the first divider edge, and 30 mV, 20 MHz square ripple on avdd |
 | powerdown | The whole macro with pd high and ref toggling at 100 MHz, current from a transient |
-| tuning | Bias and oscillator with fp minus fn at a few points from -0.6 V to 0.6 V, at fp = fn, and with fp and fn on opposite rails as the force switches leave them |
+| tuning | Bias and oscillator with fp minus fn at -0.3, 0 and 0.3 V, and with fp and fn on opposite rails as the force switches leave them; monotonic from the low forced end through the sweep to the high one |
 | phase | Replica, ring and converters at the corner's nominal control current for 800 MHz (one transient, no search), order and spacing of ph0 to ph11, with a 30-sample mismatch run at the typical current |
 | supply | Bias and oscillator with a 30 mV step on avdd: the oscillator's sensitivity, the control current's share (bias to ictl) and a second ring fed by an ideal current (the ring's share), in MHz/V |
 | replica, cmfb | Loop gain by .ac with the loop broken at an inductor and capacitor pair |
-| startup | Bias and oscillator from pd release, settling of the bias current, vcm, vsw, nflat, pctl and nbn, and the ring's frequency at the end of init against its settled value |
+| startup | Bias and oscillator from pd release, settling of the bias current, vcm, vsw, nflat, pbias, pctl and nbn, and the ring's frequency at the end of init against its settled value |
 | noise | .noise of one stage biased at 800 MHz, with an estimate of thermal cycle jitter |
 | pfd | ref leading, lagging and aligned with fb, mean up and dn pulse widths |
 | headroom | Operating points of the bias, pump, OTA and replica at balance and at the corner's lock point, Vds minus Vdsat of each tail, source, sink and pair (design bench) |
 | ripple | The oscillator at its 800 MHz point with the 30 mV, 20 MHz square on one block's avdd at a time, peak-to-peak period at stage 0 (design bench) |
 | ringsupply | The ring with its replica and an ideal control current under a 30 mV avdd step: sensitivity, period dip after the step, converter chain delay (design bench) |
+| converter | One converter (schematic) driven by sines of the ring's smallest swing at 0.8 to 2 GHz, the pin's swing at each rate (design bench) |
 
 ## Drawn core
 
@@ -163,7 +164,7 @@ the kit's DRC and LVS in `signoff/ring.toml`, and is extracted with capacitance 
 ring carries its layout, so every bench that instantiates the ring (release, held, tuning, phase, startup, supply and
 the others) simulates the extracted core. The leaves stage, replica and converter stay in the leaf list only for the
 benches that judge one leaf alone (the replica loop and the stage noise), which carry the extracted wiring as
-capacitors. The core's own phase row, core_phase_spacing, gave 1.73 degrees at slow with the converters' 0.6 um first pull-up (`signoff sim signoff/ring.toml phase --corner slow_1p08V_0C`, 2026-12-23).
+capacitors. With the converter of 2026-12-24 (60 uA tails and a keeper, `doc/failures/converter-top-frequency.md`) the core's own phase row, core_phase_spacing, gave 1.29, 1.38 and 0.98 degrees at slow, typical and fast on the extracted core (`signoff sim signoff/ring.toml phase` at each corner, 2026-12-24).
 
 ![Drawn ring core](doc/ring_layout.png)
 
@@ -172,8 +173,8 @@ capacitors. The core's own phase row, core_phase_spacing, gave 1.73 degrees at s
 ## Open items
 
 The list of open items is `signoff/pending`, and CI prints it before every signoff run. It holds each row that is not
-met yet, with its figure and reason, and each part of the specification not built yet (the extracted core in the whole
-loop, the phase-domain model, the production test controller and its flow, the datasheet, and the planted faults of the
+met yet, with its figure and reason, and each part of the specification not built yet (the
+phase-domain model, the production test controller and its flow, the datasheet, and the planted faults of the
 model and the logic). Two planted faults exist: the CMFB's sense and reference drains swapped (caught by
 cmfb_phase_margin) and the crossed spine hop of the drawn core drawn straight (caught by LVS). The failures met on the
 way are in `doc/failures/`, the attempts on unmet rows in `doc/attempts.md`, and the design review in
