@@ -32,7 +32,7 @@ no gate track.
 | Cell | Rows, bottom to top |
 |---|---|
 | stage | loads as Sn Dn Dp Sp Sp Dp Dn Sn, the input pair as A B B A in the tail's well with its gates below, the tail as one 14-finger device |
-| converter | both input pairs as A B B A (each in its own tail's well, gates below), mirror loads as A B B A with the power-down pulls, the tails, and a block of the four inverters with the pulldowns' drains facing the pullups' drains |
+| converter | both input pairs as A B B A (each in its own tail's well, gates below), mirror loads as A B B A with the power-down pulls, the tails, and a block of the four inverters and the keeper's two inverters between them, with the pulldowns' drains facing the pullups' drains |
 | replica | loads and the nbn amplifier (its pair as A B B A), the replica pair, the pctl diode split on both sides of the tail, the nbn mirror and the power-down switches |
 
 The stage's loads and pair end where the tail row ends, so the output tracks run only a short way to the output
@@ -86,9 +86,9 @@ per net is the sum of the capacitors that touch it in `build/extracted/ring.spic
 | Converter tailp, tailn | 15.9 fF, 13.1 fF |
 | Converter outp, outn | 10.8 fF, 10.9 fF |
 | Phase pin (ph0 to ph5, ph6 to ph11) | 3.5 fF, 3.9 fF |
-| core_phase_spacing at typ_1p20V_25C | 0.82 degrees at 799.1 MHz, 84.1 uA (met, limit 2) |
-| core_phase_spacing at slow_1p08V_0C | 9.97 degrees at 798.7 MHz, 76.6 uA (missed); 1.73 degrees at 798.2 MHz, 76.6 uA (met) with the converters' 0.6 um first pull-up |
-| core_phase_spacing at fast_1p32V_100C | 0.66 degrees at 799.7 MHz, 88.5 uA (met) |
+| core_phase_spacing at typ_1p20V_25C | 0.82 degrees at 799.1 MHz, 84.1 uA (met, limit 2); 1.38 degrees at 799.2 MHz, 88.6 uA with the converter of 2026-12-24 |
+| core_phase_spacing at slow_1p08V_0C | 9.97 degrees at 798.7 MHz, 76.6 uA (missed); 1.73 degrees at 798.2 MHz, 76.6 uA (met) with the converters' 0.6 um first pull-up; 1.29 degrees at 798.9 MHz, 80.5 uA with the converter of 2026-12-24 |
+| core_phase_spacing at fast_1p32V_100C | 0.66 degrees at 799.7 MHz, 88.5 uA (met); 0.98 degrees at 799.8 MHz, 92.0 uA with the converter of 2026-12-24 |
 
 Before the redraw the same runs gave 2.38, 7.21 and 3.38 degrees at 122.9, 141.9 and 128.0 uA. The slow corner is
 now worse although it needs about half the current (see `failures/core-slow-spacing.md`).
@@ -99,7 +99,8 @@ converter's inputs and 1 fF in the hop and the links between the cells. The goal
 outp and outn is not reached.
 
 With an ideal control current the extracted ring runs as follows. The stage outputs are counted, because above about
-950 MHz at slow the converters no longer follow (see `failures/converter-top-frequency.md`).
+950 MHz at slow the first converters no longer followed (see `failures/converter-top-frequency.md`; the converter of
+2026-12-24 follows the ring to its top at every corner).
 
 | Control current | ss, 1.08 V, 0 C | tt, 1.2 V, 25 C |
 |---|---|---|
