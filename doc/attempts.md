@@ -70,3 +70,32 @@ The ring with its replica loop, fed by an ideal control current, must move at mo
 
 In a scratch run the tail current rose 0.26% for the 30 mV step, about 70 MHz/V, so most of the typical figure comes
 from the tails' output resistance and the rest from the swing.
+
+The supply bench's second ring (the extracted core with an ideal control current, beside the oscillator on the same
+avdd) gave, after the redraw for less wire and the converter and bias of 2026-12-24 (`signoff sim
+signoff/azolock.toml supply` at each corner, 2026-12-24; these are measurements of the changed design, not attempts
+aimed at this row):
+
+| Figure | typ | slow | fast | Limit |
+|---|---|---|---|---|
+| ring, MHz/V | 78.8 | 432.7 | 63.9 | 80 |
+| bias to ictl, MHz/V | 52.7 | 60.5 | 47.8 | 40 |
+| oscillator, MHz/V | 128.9 | 527.9 | 97.3 | |
+| oscillator at fp = fn, MHz | 806.6 | 871.0 | 727.9 | |
+
+At slow fp = fn puts the ring at 871 MHz, within 20% of its top (about 1.06 GHz, where its tail runs out of headroom),
+so avdd reaches the tail current directly; the architecture's headroom item asks that 800 MHz be at most 60% of the
+top at slow, which the extracted core does not meet yet.
+
+## Converter top rate
+
+The converters must follow the ring up to its forced top at every corner (tuning_high, tuning_monotonic and the slow
+corner's start-up and held runs rest on ph0).
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 1 | first pull-up 0.4 to 0.6, 0.8 and 1.2 um | scratch sweep of the extracted ring with an ideal control current | 0.6 um: 956 MHz at slow, 1331 MHz at fast; wider stops the pins at fast |
+| 2 | wider tails (36 and 48 um), wider pull-downs | the same | no change of the slow limit |
+| 3 | 36 um tails, centred first inverter, larger second inverter, cross-coupled keeper; pbias fed from nflat (kept) | the same, then `signoff sim signoff/azolock.toml tuning` at each corner | ph0 follows to the ring's top: forced top 1062.5 MHz at slow and 1318.5 MHz at typical, monotonic at both |
+
+The cause and the converter-alone runs are in `failures/converter-top-frequency.md` and `failures/converter-bias-slow.md`.
