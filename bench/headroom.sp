@@ -30,17 +30,25 @@ cwire ph0 0 10f
 
 .ic v(xvco.xring.outp0)=0.5 v(xvco.xring.outn0)=0
 
-.save v(ph0) v(vcm) v(control) @n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[ids]
+* the ring in the oscillator is the extracted core, whose devices are numbered by Magic: ictl is read at the OTA's
+* output devices, and the replica's own headroom on a schematic copy fed with that current (gates draw no current, so
+* the copy's operating point is the core replica's)
+iictlcopy pctlcopy 0 0
+xrepcopy avdd 0 pd pctlcopy vsw nbias nbncopy replica
+
+.save v(ph0) v(vcm) v(control) @n.xvco.xota.xmnpairp.nsg13_lv_nmos[ids] @n.xvco.xota.xmnfloorcas.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
 * Shell variables carry values between analyses, because each analysis starts a new plot.
 set worst = 1000
 
-* balance
+* balance, then the replica copy at the same control current
 op
-let ictlcentre = abs(@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[ids])
+let ictlcentre = abs(@n.xvco.xota.xmnpairp.nsg13_lv_nmos[ids] + @n.xvco.xota.xmnfloorcas.nsg13_lv_nmos[ids])
 set ictlcentre = "$&ictlcentre"
+alter iictlcopy dc = $ictlcentre
+op
 let ota_tailp = (abs(@n.xvco.xota.xmntailp.nsg13_lv_nmos[vds]) - abs(@n.xvco.xota.xmntailp.nsg13_lv_nmos[vdss])) * 1000
 echo "ota_tailp_balance_mv = $&ota_tailp"
 if ota_tailp < $worst
@@ -111,47 +119,47 @@ echo "pump_cascoden_balance_mv = $&pump_cascoden"
 if pump_cascoden < $worst
   set worst = "$&pump_cascoden"
 end
-let replica_diode = (abs(@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[vdss])) * 1000
+let replica_diode = (abs(@n.xrepcopy.xmdiode.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmdiode.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_diode_balance_mv = $&replica_diode"
 if replica_diode < $worst
   set worst = "$&replica_diode"
 end
-let replica_tail = (abs(@n.xvco.xring.xreplica.xmtail.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmtail.nsg13_lv_pmos[vdss])) * 1000
+let replica_tail = (abs(@n.xrepcopy.xmtail.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmtail.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_tail_balance_mv = $&replica_tail"
 if replica_tail < $worst
   set worst = "$&replica_tail"
 end
-let replica_diodeload = (abs(@n.xvco.xring.xreplica.xmdiodeload.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmdiodeload.nsg13_lv_nmos[vdss])) * 1000
+let replica_diodeload = (abs(@n.xrepcopy.xmdiodeload.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmdiodeload.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_diodeload_balance_mv = $&replica_diodeload"
 if replica_diodeload < $worst
   set worst = "$&replica_diodeload"
 end
-let replica_sourceload = (abs(@n.xvco.xring.xreplica.xmsourceload.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmsourceload.nsg13_lv_nmos[vdss])) * 1000
+let replica_sourceload = (abs(@n.xrepcopy.xmsourceload.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmsourceload.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_sourceload_balance_mv = $&replica_sourceload"
 if replica_sourceload < $worst
   set worst = "$&replica_sourceload"
 end
-let replica_amptail = (abs(@n.xvco.xring.xreplica.xmamptail.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmamptail.nsg13_lv_nmos[vdss])) * 1000
+let replica_amptail = (abs(@n.xrepcopy.xmamptail.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmamptail.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_amptail_balance_mv = $&replica_amptail"
 if replica_amptail < $worst
   set worst = "$&replica_amptail"
 end
-let replica_ampsense = (abs(@n.xvco.xring.xreplica.xmampsense.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmampsense.nsg13_lv_nmos[vdss])) * 1000
+let replica_ampsense = (abs(@n.xrepcopy.xmampsense.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmampsense.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_ampsense_balance_mv = $&replica_ampsense"
 if replica_ampsense < $worst
   set worst = "$&replica_ampsense"
 end
-let replica_ampref = (abs(@n.xvco.xring.xreplica.xmampref.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmampref.nsg13_lv_nmos[vdss])) * 1000
+let replica_ampref = (abs(@n.xrepcopy.xmampref.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmampref.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_ampref_balance_mv = $&replica_ampref"
 if replica_ampref < $worst
   set worst = "$&replica_ampref"
 end
-let replica_mirror = (abs(@n.xvco.xring.xreplica.xmmirror.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmmirror.nsg13_lv_pmos[vdss])) * 1000
+let replica_mirror = (abs(@n.xrepcopy.xmmirror.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmmirror.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_mirror_balance_mv = $&replica_mirror"
 if replica_mirror < $worst
   set worst = "$&replica_mirror"
 end
-let replica_mirrorout = (abs(@n.xvco.xring.xreplica.xmmirrorout.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmmirrorout.nsg13_lv_pmos[vdss])) * 1000
+let replica_mirrorout = (abs(@n.xrepcopy.xmmirrorout.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmmirrorout.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_mirrorout_balance_mv = $&replica_mirrorout"
 if replica_mirrorout < $worst
   set worst = "$&replica_mirrorout"
@@ -174,7 +182,7 @@ set centre_mhz = "$&centre_mhz"
 let target = $ictlcentre * 800 / $centre_mhz
 set target = "$&target"
 dc vcontrol -0.4 0.6 0.01
-let ictl = abs(@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[ids])
+let ictl = abs(@n.xvco.xota.xmnpairp.nsg13_lv_nmos[ids] + @n.xvco.xota.xmnfloorcas.nsg13_lv_nmos[ids])
 let lock = 0.6
 let index = length(ictl) - 1
 while index > 0
@@ -190,6 +198,9 @@ echo "ictl_800_ua = $&target_ua"
 echo "lock_control_v = $&lock"
 set lock = "$&lock"
 alter vcontrol dc = $lock
+op
+let ictlnow = abs(@n.xvco.xota.xmnpairp.nsg13_lv_nmos[ids] + @n.xvco.xota.xmnfloorcas.nsg13_lv_nmos[ids])
+alter iictlcopy dc = $&ictlnow
 op
 let ota_tailp = (abs(@n.xvco.xota.xmntailp.nsg13_lv_nmos[vds]) - abs(@n.xvco.xota.xmntailp.nsg13_lv_nmos[vdss])) * 1000
 echo "ota_tailp_lock_mv = $&ota_tailp"
@@ -261,47 +272,47 @@ echo "pump_cascoden_lock_mv = $&pump_cascoden"
 if pump_cascoden < $worst
   set worst = "$&pump_cascoden"
 end
-let replica_diode = (abs(@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmdiode.nsg13_lv_pmos[vdss])) * 1000
+let replica_diode = (abs(@n.xrepcopy.xmdiode.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmdiode.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_diode_lock_mv = $&replica_diode"
 if replica_diode < $worst
   set worst = "$&replica_diode"
 end
-let replica_tail = (abs(@n.xvco.xring.xreplica.xmtail.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmtail.nsg13_lv_pmos[vdss])) * 1000
+let replica_tail = (abs(@n.xrepcopy.xmtail.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmtail.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_tail_lock_mv = $&replica_tail"
 if replica_tail < $worst
   set worst = "$&replica_tail"
 end
-let replica_diodeload = (abs(@n.xvco.xring.xreplica.xmdiodeload.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmdiodeload.nsg13_lv_nmos[vdss])) * 1000
+let replica_diodeload = (abs(@n.xrepcopy.xmdiodeload.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmdiodeload.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_diodeload_lock_mv = $&replica_diodeload"
 if replica_diodeload < $worst
   set worst = "$&replica_diodeload"
 end
-let replica_sourceload = (abs(@n.xvco.xring.xreplica.xmsourceload.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmsourceload.nsg13_lv_nmos[vdss])) * 1000
+let replica_sourceload = (abs(@n.xrepcopy.xmsourceload.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmsourceload.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_sourceload_lock_mv = $&replica_sourceload"
 if replica_sourceload < $worst
   set worst = "$&replica_sourceload"
 end
-let replica_amptail = (abs(@n.xvco.xring.xreplica.xmamptail.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmamptail.nsg13_lv_nmos[vdss])) * 1000
+let replica_amptail = (abs(@n.xrepcopy.xmamptail.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmamptail.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_amptail_lock_mv = $&replica_amptail"
 if replica_amptail < $worst
   set worst = "$&replica_amptail"
 end
-let replica_ampsense = (abs(@n.xvco.xring.xreplica.xmampsense.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmampsense.nsg13_lv_nmos[vdss])) * 1000
+let replica_ampsense = (abs(@n.xrepcopy.xmampsense.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmampsense.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_ampsense_lock_mv = $&replica_ampsense"
 if replica_ampsense < $worst
   set worst = "$&replica_ampsense"
 end
-let replica_ampref = (abs(@n.xvco.xring.xreplica.xmampref.nsg13_lv_nmos[vds]) - abs(@n.xvco.xring.xreplica.xmampref.nsg13_lv_nmos[vdss])) * 1000
+let replica_ampref = (abs(@n.xrepcopy.xmampref.nsg13_lv_nmos[vds]) - abs(@n.xrepcopy.xmampref.nsg13_lv_nmos[vdss])) * 1000
 echo "replica_ampref_lock_mv = $&replica_ampref"
 if replica_ampref < $worst
   set worst = "$&replica_ampref"
 end
-let replica_mirror = (abs(@n.xvco.xring.xreplica.xmmirror.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmmirror.nsg13_lv_pmos[vdss])) * 1000
+let replica_mirror = (abs(@n.xrepcopy.xmmirror.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmmirror.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_mirror_lock_mv = $&replica_mirror"
 if replica_mirror < $worst
   set worst = "$&replica_mirror"
 end
-let replica_mirrorout = (abs(@n.xvco.xring.xreplica.xmmirrorout.nsg13_lv_pmos[vds]) - abs(@n.xvco.xring.xreplica.xmmirrorout.nsg13_lv_pmos[vdss])) * 1000
+let replica_mirrorout = (abs(@n.xrepcopy.xmmirrorout.nsg13_lv_pmos[vds]) - abs(@n.xrepcopy.xmmirrorout.nsg13_lv_pmos[vdss])) * 1000
 echo "replica_mirrorout_lock_mv = $&replica_mirrorout"
 if replica_mirrorout < $worst
   set worst = "$&replica_mirrorout"
