@@ -1,0 +1,19 @@
+# The converters' keeper drew 1 mA in power-down
+
+The CI run of 2026-12-24 on the converter with a keeper printed 1049.8 uA for powerdown_current at fast against 10 uA
+(2.4 uA before). In power-down both comparator outputs are pulled low, so both first inverters drive bufp and bufn
+high, and each side of the cross-coupled keeper, whose input is the other side's high bufp or bufn, pulled its own side
+low against a first inverter's pull-up: twelve fights of a 0.15 um NMOS against a 0.8 um PMOS.
+
+First fix, not kept: hold the two sides opposite by pulling outn high in power-down (a 0.15 um PMOS gated by a local
+pdb). The powerdown bench at fast then gave 583 uA: outn is a drain of the comparator's PMOS pair, so pulling it up
+drives current backwards through the pair into the mirror diode, which the mirror's output then sinks from outn. A
+copy of the run that saved every node showed mirn at 0.50 V and tailn at 0.60 V in each converter.
+
+Fix: both comparator outputs are pulled low as before, and the keeper's two pull-downs return to avss through a footer
+(0.3/0.13 NMOS) gated by pdb from a minimum inverter of pd inside each converter, so in power-down the keeper can only
+pull up, as the inverters do. Running, the footer costs the keeper a little strength: the converter alone (scratch deck
+with the extracted wire on its internal nodes) keeps a duty of 0.47 at 1.6 GHz at ss and 0.28 at 2 GHz at ff, against
+0.49 and 0.39 without the footer. The inverter block's substrate tap was lengthened so that its strap clears the wider
+row (an M2 space fault in KLayout's deck otherwise). DRC, LVS and extraction pass (`signoff run signoff/ring.toml
+--only drc,lvs,pex`).
