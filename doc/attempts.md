@@ -10,6 +10,7 @@ that measured it and the figure. The figures up to the drawn core's adoption are
 | 1 | first cut of every block | `signoff sim signoff/azolock.toml held --corner typ_1p20V_25C` | 0.805 | 26.3 |
 | 2 | cascoded OTA output, self-cascoded floor sink, cascoded bias feeds (not kept) | the same | 0.833 | 27.8 |
 | 3 | OTA tails, floor and pump from a temperature-flat nflat line, long OTA tails, a floor cascode gated by vcm, lower pcasc, faster bias wake-up, ring tails 10 to 14 fingers (kept) | `signoff run signoff/azolock.toml` on a clone of the merged design, 2026-12-23 | 0.378 at typical, 0.533 at fast, no figure at slow | 20.8 at typical, 11.8 at fast |
+| after 3 | not aimed at this row: the drawn core in the loop, then the converter with 60 uA tails and a keeper, pbias from nflat and the OTA at 1.58 times the first cut (kept, for the tuning rows) | `.ci/run` on a fresh clone, 2026-12-24 (commit c1dc452) | 0.179 at typical, 1.559 at slow, 0.544 at fast | 38.0 at typical, 116.8 at slow, 22.9 at fast |
 
 In attempt 1 the reference-period frequency followed the 20 MHz ripple by plus and minus 0.7%. A 30 mV step on avdd
 moved the whole oscillator by about 370 MHz/V, while the ring alone with an ideal control current moved about 114 MHz/V,
@@ -24,7 +25,13 @@ pre-charge at typical, so the product holds the first cut.
 Attempt 3 cut the control current's share first: the supply bench gave 62.6 MHz/V from bias to ictl at typical (about
 260 MHz/V before) and 85.1 MHz/V for the ring alone. The ripple design bench at typical gave 15.4 ps with the square on
 every block, 41.6 ps on bias and OTA alone and 31.6 ps on the ring, replica and converters alone, so the two paths still
-cancel in part. held_lock is met at typical, and period_jitter at fast. At slow the held bench's open-loop search deck
+cancel in part. held_lock is met at typical, and period_jitter at fast.
+
+The converter that follows the ring to its top (2026-12-24) made the held rows worse at fast, from 0.418% and
+12.2 ps to 0.544% and 22.9 ps, while the ring's own jitter at a stage output stayed at 14.5 ps, so the larger converter
+now carries the ripple into the pins; at slow, where the held run gives figures for the first time, the ring sits
+near its top and moves 433 MHz/V. The next attempt is the converter's supply rejection and the slow corner's
+headroom, not the control path. At slow the held bench's open-loop search deck
 does not find its operating point, and the run is cut at 60 minutes.
 
 ## phase_spacing_mismatch
