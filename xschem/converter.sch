@@ -187,17 +187,14 @@ C {lab_wire.sym} 900 430 0 0 {name=w8 lab=bufn}
 T {cross-coupled keeper: the later
 comparator follows the crossing
 of outp and outn, minimum devices
-so the first inverters overpower it;
-its pull-downs return through mkfoot,
-off in power-down, where both
-comparator outputs are held low} 1330 -380 0 0 0.2 0.2 {}
+so the first inverters overpower it} 1330 -380 0 0 0.2 0.2 {}
 T {keeper, drives bufp} 1440 -230 0 0 0.2 0.2 {}
 T {keeper, drives bufn} 1440 330 0 0 0.2 0.2 {}
 N 1420 -260 1420 -230 {lab=avdd}
 N 1420 -230 1420 -200 {lab=avdd}
 N 1420 -170 1420 -90 {lab=bufp}
-N 1420 -60 1450 -60 {lab=avss}
-N 1420 -30 1420 0 {lab=kfoot}
+N 1420 -60 1420 -30 {lab=avss}
+N 1420 -30 1420 0 {lab=avss}
 N 1350 -200 1350 -60 {lab=bufn}
 N 1350 -200 1380 -200 {lab=bufn}
 N 1350 -60 1380 -60 {lab=bufn}
@@ -206,9 +203,8 @@ N 1420 -130 1480 -130 {lab=bufp}
 N 1420 300 1420 330 {lab=avdd}
 N 1420 330 1420 360 {lab=avdd}
 N 1420 390 1420 470 {lab=bufn}
-N 1420 500 1450 500 {lab=avss}
-N 1420 530 1420 560 {lab=kfoot}
-N 1420 560 1420 590 {lab=kfoot}
+N 1420 500 1420 530 {lab=avss}
+N 1420 530 1420 560 {lab=avss}
 N 1350 360 1350 500 {lab=bufp}
 N 1350 360 1380 360 {lab=bufp}
 N 1350 500 1380 500 {lab=bufp}
@@ -219,36 +215,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=mlatpn l=0.13u w=0.15u ng=1 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 360 0 0 {name=mlatnp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=mlatnn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -260 3 0 {name=l7 lab=avdd}
-C {lab_pin.sym} 1420 0 1 0 {name=l8 lab=kfoot}
+C {lab_pin.sym} 1420 0 1 0 {name=l8 lab=avss}
 C {lab_pin.sym} 1320 -130 0 0 {name=l9 lab=bufn}
 C {lab_pin.sym} 1480 -130 0 1 {name=l10 lab=bufp}
 C {lab_pin.sym} 1420 300 3 0 {name=l11 lab=avdd}
-C {lab_pin.sym} 1420 560 0 1 {name=l12 lab=kfoot}
+C {lab_pin.sym} 1420 560 1 0 {name=l12 lab=avss}
 C {lab_pin.sym} 1320 430 0 0 {name=l13 lab=bufp}
 C {lab_pin.sym} 1480 430 0 1 {name=l14 lab=bufn}
-T {keeper footer, pdb high while running} 1450 640 0 0 0.2 0.2 {}
-T {local pd inverter} 1570 -380 0 0 0.2 0.2 {}
-N 1420 620 1420 650 {lab=avss}
-N 1420 650 1420 680 {lab=avss}
-N 1360 620 1380 620 {lab=pdb}
-N 1620 -260 1620 -230 {lab=avdd}
-N 1620 -230 1620 -200 {lab=avdd}
-N 1620 -170 1620 -90 {lab=pdb}
-N 1620 -60 1620 -30 {lab=avss}
-N 1620 -30 1620 0 {lab=avss}
-N 1550 -200 1550 -60 {lab=pd}
-N 1550 -200 1580 -200 {lab=pd}
-N 1550 -60 1580 -60 {lab=pd}
-N 1520 -130 1550 -130 {lab=pd}
-N 1620 -130 1680 -130 {lab=pdb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 620 0 0 {name=mkfoot l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=mpdbp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 0 {name=mpdbn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1450 -60 0 1 {name=l15 lab=avss}
-C {lab_pin.sym} 1450 500 0 1 {name=l16 lab=avss}
-C {lab_pin.sym} 1420 680 1 0 {name=l17 lab=avss}
-C {lab_pin.sym} 1360 620 0 0 {name=l18 lab=pdb}
-C {lab_pin.sym} 1620 -260 3 0 {name=l19 lab=avdd}
-C {lab_pin.sym} 1620 0 1 0 {name=l20 lab=avss}
-C {lab_pin.sym} 1520 -130 0 0 {name=l21 lab=pd}
-C {lab_pin.sym} 1680 -130 0 1 {name=l22 lab=pdb}

@@ -10,10 +10,16 @@ pdb). The powerdown bench at fast then gave 583 uA: outn is a drain of the compa
 drives current backwards through the pair into the mirror diode, which the mirror's output then sinks from outn. A
 copy of the run that saved every node showed mirn at 0.50 V and tailn at 0.60 V in each converter.
 
-Fix: both comparator outputs are pulled low as before, and the keeper's two pull-downs return to avss through a footer
+Second fix, not kept either: both comparator outputs are pulled low as before, and the keeper's two pull-downs return to avss through a footer
 (0.3/0.13 NMOS) gated by pdb from a minimum inverter of pd inside each converter, so in power-down the keeper can only
 pull up, as the inverters do. Running, the footer costs the keeper a little strength: the converter alone (scratch deck
 with the extracted wire on its internal nodes) keeps a duty of 0.47 at 1.6 GHz at ss and 0.28 at 2 GHz at ff, against
 0.49 and 0.39 without the footer. The inverter block's substrate tap was lengthened so that its strap clears the wider
-row (an M2 space fault in KLayout's deck otherwise). DRC, LVS and extraction pass (`signoff run signoff/ring.toml
---only drc,lvs,pex`).
+row (an M2 space fault in KLayout's deck otherwise). DRC, LVS and extraction passed and the powerdown bench gave
+2.6 uA at fast, but the core phase bench (`signoff sim signoff/ring.toml phase`, extracted core) gave 12.5, 8.7 and 7.1
+degrees at slow, typical and fast against 2 (1.29, 1.38 and 0.98 without the footer). The first fix's layout, with the
+pd inverter and the pull-up on the P and N sides of the block, had already given 3.2, 2.5 and 1.9 degrees, so the added
+devices and the pdb jumper load the two sides unequally, and the shared footer node couples them. Neither was kept:
+the drawn converter is the one that the CI run of 2026-12-24 tested, and powerdown_current stays open. The next attempt
+is a footer for each keeper pull-down, with the pd inverter and both footers placed symmetrically about the block's
+centre.
