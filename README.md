@@ -62,7 +62,8 @@ because the converters' new keeper fights the first inverters when power-down ho
 (`doc/failures/converter-keeper-powerdown.md`). Two fixes were drawn and simulated after the run and neither was kept,
 so the row is now on the open list; the commits after that run change only the headroom design bench, the open list
 and the documents. The drawn core's configuration did not run in it, because make stops at the first configuration
-that fails; `signoff run signoff/ring.toml` on the same layout is recorded below.
+that fails; `signoff run signoff/ring.toml` on the same layout afterwards gave SIGNOFF PASS (DRC, LVS, extraction,
+core_phase_spacing 1.38 degrees at worst, and the planted layout fault caught).
 
 The release runs at slow and typical gave 0.064% and 0.098% at 500 ns (fast: see the values file of the run); held_lock
 is met at typical (0.179%) and missed at slow and fast, and period_jitter is missed at every corner (38.0, 116.8 and
