@@ -37,6 +37,9 @@ set size(converter,inv2p)  {2 0.13 1}
 set size(converter,inv2n)  {0.8 0.13 1}
 set size(converter,latp)   {0.3 0.13 1}
 set size(converter,latn)   {0.15 0.13 1}
+set size(converter,foot)   {0.8 0.13 1}
+set size(converter,pdinvp) {0.3 0.13 1}
+set size(converter,pdinvn) {0.15 0.13 1}
 
 # Floorplan (um)
 set floor(gap) 3.0
@@ -389,7 +392,7 @@ proc converter {} {
     begin converter
     array unset span
     set x0 1.0
-    foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n latp latn} {set $key $size(converter,$key)}
+    foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n latp latn foot pdinvp pdinvn} {set $key $size(converter,$key)}
 
     # draw each input pair in its own tail's well, with its gates below
     set y [channel gp2 0 {inp - - inn - tailp tailn}]
@@ -450,31 +453,36 @@ proc converter {} {
     set y [channel gp1 [expr {$ty2 + 1.1}] {pbias avdd}]
     straps $pins gp1 sdp1
 
-    # draw the inverters back to back, pulldowns with their gates below and drains above
-    set y [channel gin [expr {$y + 1.0}] {outp bufp outn bufn}]
+    # draw the inverters back to back, pulldowns with their gates below and drains above;
+    # the keeper's footers mirror each other about the power-down inverter at the centre
+    set y [channel gin [expr {$y + 1.0}] {pdb outp bufp pd bufn outn}]
     set pins {}
-    tap p avss [expr {$centre - 4.5}] [expr {$centre + 4.5}] [expr {$y + 0.2}]
+    tap p avss [expr {$centre - 5.47}] [expr {$centre + 5.47}] [expr {$y + 0.2}]
     set n [list [list minvp2n sg13_lv_nmos [finger $inv2n] bufp php avss] \
         [list minvp1n sg13_lv_nmos [finger $inv1n] outp bufp avss] \
-        [list mlatpn sg13_lv_nmos [finger $latn] bufn bufp avss] \
-        [list mlatnn sg13_lv_nmos [finger $latn] bufp bufn avss] \
+        [list mlatpn sg13_lv_nmos [finger $latn] bufn bufp kp] \
+        [list mlatpf sg13_lv_nmos [finger $foot] pdb kp avss] \
+        [list mpdbn sg13_lv_nmos [finger $pdinvn] pd pdb avss] \
+        [list mlatnf sg13_lv_nmos [finger $foot] pdb avss kn] \
+        [list mlatnn sg13_lv_nmos [finger $latn] bufp kn bufn] \
         [list minvn1n sg13_lv_nmos [finger $inv1n] outn bufn avss] \
         [list minvn2n sg13_lv_nmos [finger $inv2n] bufn phn avss]]
     lassign [row $x0 [expr {$y + 0.9}] $n $centre 1] ix1 iy1 ix2 iy2
-    set y [channel sdin [expr {$iy2 + 0.5}] {avss bufp php bufn phn}]
+    set y [channel sdin [expr {$iy2 + 0.5}] {kp kn php bufp avss bufn phn pdb}]
     straps $pins sdin gin
-    set y [channel sdip $y {avdd bufp php bufn phn}]
+    set y [channel sdip $y {pdb php bufp avdd bufn phn}]
     set pins {}
     set p [list [list minvp2p sg13_lv_pmos [finger $inv2p] bufp php avdd] \
         [list minvp1p sg13_lv_pmos [finger $inv1p] outp bufp avdd] \
         [list mlatpp sg13_lv_pmos [finger $latp] bufn bufp avdd] \
+        [list mpdbp sg13_lv_pmos [finger $pdinvp] pd pdb avdd] \
         [list mlatnp sg13_lv_pmos [finger $latp] bufp bufn avdd] \
         [list minvn1p sg13_lv_pmos [finger $inv1p] outn bufn avdd] \
         [list minvn2p sg13_lv_pmos [finger $inv2p] bufn phn avdd]]
     lassign [row $x0 [expr {$y + 0.6}] $p $centre] jx1 jy1 jx2 jy2
     tap n avdd $jx1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.3}]
     well $jx1 $jy1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.66}]
-    set y [channel gip [expr {$jy2 + 1.1}] {outp bufp avdd outn bufn}]
+    set y [channel gip [expr {$jy2 + 1.1}] {pd outp bufp avdd bufn outn}]
     straps $pins gip sdip
 
     # put the inputs at the right edge under the stage outputs, and the other jumpers over the rows
@@ -491,6 +499,8 @@ proc converter {} {
     foreach net {avdd avss pd pbias} offset {-0.9 -0.3 0.3 0.9} {
         jumper $net [expr {$centre + $offset}] 0 $top
     }
+    jumper pdb [expr {$centre - 1.35}]
+    jumper pdb [expr {$centre + 1.35}]
     paint_tracks
     foreach net {avdd avss pd pbias inp inn php phn} {pin $net}
     puts [format "converter drawn, %.2f x %.2f um" [expr {$xinp + 0.1}] $top]

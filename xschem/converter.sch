@@ -190,11 +190,30 @@ of outp and outn, minimum devices
 so the first inverters overpower it} 1330 -380 0 0 0.2 0.2 {}
 T {keeper, drives bufp} 1440 -230 0 0 0.2 0.2 {}
 T {keeper, drives bufn} 1440 330 0 0 0.2 0.2 {}
+T {footer: off in power-down, where both
+sides sit high; wide so that the keeper
+keeps its strength} 1440 -10 0 0 0.2 0.2 {}
+T {footer, matched to mlatpf} 1440 550 0 0 0.2 0.2 {}
+T {power-down inverter
+for the footers,
+minimum devices} 1690 110 0 0 0.2 0.2 {}
+N 1660 100 1660 130 {lab=avdd}
+N 1660 130 1660 160 {lab=avdd}
+N 1660 190 1660 210 {lab=pdb}
+N 1660 200 1700 200 {lab=pdb}
+N 1660 240 1660 270 {lab=avss}
+N 1660 270 1660 300 {lab=avss}
+N 1600 160 1620 160 {lab=pd}
+N 1600 240 1620 240 {lab=pd}
+N 1600 160 1600 240 {lab=pd}
+N 1570 200 1600 200 {lab=pd}
 N 1420 -260 1420 -230 {lab=avdd}
 N 1420 -230 1420 -200 {lab=avdd}
 N 1420 -170 1420 -90 {lab=bufp}
-N 1420 -60 1420 -30 {lab=avss}
-N 1420 -30 1420 0 {lab=avss}
+N 1420 -60 1460 -60 {lab=avss}
+N 1420 0 1420 30 {lab=avss}
+N 1420 30 1420 60 {lab=avss}
+N 1350 0 1380 0 {lab=pdb}
 N 1350 -200 1350 -60 {lab=bufn}
 N 1350 -200 1380 -200 {lab=bufn}
 N 1350 -60 1380 -60 {lab=bufn}
@@ -203,8 +222,10 @@ N 1420 -130 1480 -130 {lab=bufp}
 N 1420 300 1420 330 {lab=avdd}
 N 1420 330 1420 360 {lab=avdd}
 N 1420 390 1420 470 {lab=bufn}
-N 1420 500 1420 530 {lab=avss}
-N 1420 530 1420 560 {lab=avss}
+N 1420 500 1460 500 {lab=avss}
+N 1420 560 1420 590 {lab=avss}
+N 1420 590 1420 620 {lab=avss}
+N 1350 560 1380 560 {lab=pdb}
 N 1350 360 1350 500 {lab=bufp}
 N 1350 360 1380 360 {lab=bufp}
 N 1350 500 1380 500 {lab=bufp}
@@ -215,10 +236,24 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=mlatpn l=0.13u w=0.15u ng=1 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 360 0 0 {name=mlatnp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=mlatnn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -260 3 0 {name=l7 lab=avdd}
-C {lab_pin.sym} 1420 0 1 0 {name=l8 lab=avss}
+C {lab_pin.sym} 1420 60 1 0 {name=l8 lab=avss}
 C {lab_pin.sym} 1320 -130 0 0 {name=l9 lab=bufn}
 C {lab_pin.sym} 1480 -130 0 1 {name=l10 lab=bufp}
 C {lab_pin.sym} 1420 300 3 0 {name=l11 lab=avdd}
-C {lab_pin.sym} 1420 560 1 0 {name=l12 lab=avss}
+C {lab_pin.sym} 1420 620 1 0 {name=l12 lab=avss}
 C {lab_pin.sym} 1320 430 0 0 {name=l13 lab=bufp}
 C {lab_pin.sym} 1480 430 0 1 {name=l14 lab=bufn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=mlatpf l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 560 0 0 {name=mlatnf l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -60 0 1 {name=l15 lab=avss}
+C {lab_pin.sym} 1460 500 0 1 {name=l16 lab=avss}
+C {lab_pin.sym} 1350 0 0 0 {name=l17 lab=pdb}
+C {lab_pin.sym} 1350 560 0 0 {name=l18 lab=pdb}
+C {lab_wire.sym} 1420 -30 0 1 {name=w9 lab=kp}
+C {lab_wire.sym} 1420 530 0 1 {name=w10 lab=kn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 160 0 0 {name=mpdbp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 240 0 0 {name=mpdbn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 100 3 0 {name=l19 lab=avdd}
+C {lab_pin.sym} 1660 300 1 0 {name=l20 lab=avss}
+C {lab_pin.sym} 1570 200 0 0 {name=l21 lab=pd}
+C {lab_pin.sym} 1700 200 0 1 {name=l22 lab=pdb}
