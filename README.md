@@ -121,7 +121,7 @@ which CI prints before each run.
 | ota | Degenerated NMOS pair with long split tails copied from nflat (about 78 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 170 uA |
 | replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 50 uA |
 | stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 120 uA each |
-| converter | Two PMOS comparators (60 uA tails) with swapped inputs and NMOS mirror loads, each with two inverters, and a cross-coupled keeper between the two first inverters | about 120 uA of tail each, plus switching |
+| converter | Two PMOS comparators (60 uA tails) with swapped inputs and NMOS mirror loads, each with two inverters, and a cross-coupled keeper between the two first inverters whose pull-downs return through footers that power-down turns off | about 120 uA of tail each, plus switching |
 | pfd | Two sg13g2_dfrbp_1 with D high, reset by NOR(AND(up, dn), rst) in one sg13g2_a21oi_1 | |
 | divider | Three sg13g2_dfrbp_1 ripple toggles, divide by 8 | |
 | sequencer | Clock gate on ref enabled by pd low, two-flop synchroniser, six-cycle init, rst released with init | |
@@ -160,7 +160,7 @@ the kit's DRC and LVS in `signoff/ring.toml`, and is extracted with capacitance 
 ring carries its layout, so every bench that instantiates the ring (release, held, tuning, phase, startup, supply and
 the others) simulates the extracted core. The leaves stage, replica and converter stay in the leaf list only for the
 benches that judge one leaf alone (the replica loop and the stage noise), which carry the extracted wiring as
-capacitors. With the converter of 2026-12-24 (60 uA tails and a keeper, `doc/failures/converter-top-frequency.md`) the core's own phase row, core_phase_spacing, gave 1.29, 1.38 and 0.98 degrees at slow, typical and fast on the extracted core (`signoff sim signoff/ring.toml phase` at each corner, 2026-12-24).
+capacitors. With the converter of 2026-12-24 (60 uA tails and a keeper whose pull-downs have footers, `doc/failures/converter-top-frequency.md` and `doc/failures/converter-keeper-powerdown.md`) the core's own phase row, core_phase_spacing, gave 1.03, 0.80 and 0.62 degrees at slow, typical and fast on the extracted core (`signoff sim signoff/ring.toml phase` at each corner, 2026-12-24).
 
 ![Drawn ring core](doc/ring_layout.png)
 

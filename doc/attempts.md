@@ -106,3 +106,16 @@ corner's start-up and held runs rest on ph0).
 | 3 | 36 um tails, centred first inverter, larger second inverter, cross-coupled keeper; pbias fed from nflat (kept) | the same, then `signoff sim signoff/azolock.toml tuning` at each corner | ph0 follows to the ring's top: forced top 1062.5 MHz at slow and 1318.5 MHz at typical, monotonic at both |
 
 The cause and the converter-alone runs are in `failures/converter-top-frequency.md` and `failures/converter-bias-slow.md`.
+
+## powerdown_current
+
+The keeper of the converter's attempt 3 above fought the first inverters in power-down. Each attempt was judged by the
+powerdown bench at fast and by the drawn core's phase bench, because the keeper sits on the pins' path.
+
+| Attempt | Change | Run | powerdown.current_ua at fast | core_phase_spacing (slow, typical, fast) |
+|---|---|---|---|---|
+| 1 | pull-up on outn in power-down (not kept) | `signoff sim signoff/azolock.toml powerdown --corner fast_1p32V_100C` on the drawn core | 583 | 3.2, 2.5, 1.9 degrees |
+| 2 | one footer under both keeper pull-downs, the pd inverter at the rows' left end (not kept) | the same, and `signoff sim signoff/ring.toml phase` at the three corners | 2.6 | 12.5, 8.7, 7.1 degrees |
+| 3 | a footer for each keeper pull-down, the pd inverter at the centre of the rows, pdb jumpers either side, tracks in mirror pairs (kept) | the same, 2026-12-24 | 2.61 | 1.03, 0.80, 0.62 degrees |
+
+The runs and the causes are in `failures/converter-keeper-powerdown.md`.
