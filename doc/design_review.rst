@@ -147,21 +147,27 @@ against a supply-ripple run of the oscillator alone at typical.
      - A static budget of 80 MHz/V for the ring and 40 MHz/V from bias to ictl, reached through output resistance
        and a replica loop without overshoot. Each path is cut on its own, and bias-line capacitors stay small.
      - The supply bench at every corner, the ripple design bench per block at typical, and held_lock and
-       period_jitter at every corner.
+       period_jitter at every corner. In this issue: the supply bench on the extracted core (2026-12-24, before the
+       keeper's footers) gave 52.7 to 60.5 MHz/V from bias to ictl and 63.9 to 78.8 MHz/V for the ring at typical
+       and fast but 433 MHz/V at slow (supply_budget, open); in the CI run of 2026-12-24 (commit 91283df) held_lock is met at typical only and
+       period_jitter at no corner (open, three recorded attempts).
    * - R14
      - With a floor of 0.4 of a tail the top is 1.71 times the centre, about 926 MHz at slow once the ring is centred
        at 800 MHz and drawn, under tuning_high.
      - serious
      - A floor of about 0.15 of a tail, so the top is 1.87 times the centre. The forced top stays at least 1400 MHz
        at typical.
-     - tuning_high at every corner and the project's forced-top row at typical.
+     - tuning_high at every corner and the project's forced-top row at typical. In this issue: the CI run of 2026-12-24 (commit 91283df), tuning_high
+       1063 MHz at worst (slow, met), forced_top 1320 MHz at typical against 1400 (open).
    * - R15
      - A tuning table in 0.15 V steps errs by about 20 MHz where the degenerated pair bends, and a table from another
        ring than the release run's differs by up to 41 MHz in the agreement window.
      - serious
      - A DC sweep of ictl against fp minus fn with a few hundred points plus a few ring runs. Once drawn, the ring's
        layout key makes every bench use the same extracted core.
-     - model_agreement at every corner (with the model).
+     - model_agreement at every corner (with the model). In this issue: the ring's layout key is in place, so
+       release, held, tuning and phase all simulate the same extracted core; the model and its table come with the
+       next issue (model_agreement, open).
    * - R16
      - The model runs from its static table when rst falls. A bias line still 2% off is 16 MHz at the ring, and a
        large capacitor on vsw or pctl leaves it unsettled or adds a lagging pole.
@@ -169,28 +175,38 @@ against a supply-ripple run of the oscillator alone at typical.
      - Every line that sets the ring's frequency is within 1% before rst falls. Every RC on a bias line stays above
        12 MHz, and pctl's pole is in the model.
      - The startup bench's settling times and the project's row on the ring's frequency at the end of init, at
-       every corner, and model_agreement.
+       every corner, and model_agreement. In this issue: the startup bench in the CI run of 2026-12-24 (commit 91283df) prints every line's settling
+       time; at slow nflat, pctl and nbn settle at 103, 103 and 130 ns against init's end near 105 ns, and the
+       frequency at the end of init is 20.8% and 75.8% off at typical and slow, so the row is not added yet
+       (wake_up_lines and init_frequency, open).
    * - R17
      - Three 2.4 um2 gates on each ring node raise it from 25 to about 92 fF, and the ring and replica then need
        about 1.75 mA, 3.45 mA in all against 3 mA.
      - serious
      - One differential comparator per converter, so each ring node drives two gates, with 2.0 mA for the ring,
        replica and converters. If both rows cannot hold after three recorded attempts, the miss is recorded.
-     - phase_spacing_mismatch and supply_current.
+     - phase_spacing_mismatch and supply_current. In this issue: the CI run of 2026-12-24 (commit 91283df), supply_current 2.58 mA (met) and
+       phase_spacing_mismatch 4.37 to 25.43 degrees over 30 samples (open, seven recorded attempts); the converter
+       keeps two comparators (converter_comparator, open).
    * - R18
      - With a whole reference period of sampling delay the loop's margin is 39 to 46 degrees.
      - minor
      - The sampling is modelled as half a reference period, the usual approximation.
-     - loop_phase_margin at every corner (with the model).
+     - loop_phase_margin at every corner (with the model). In this issue: not run; the model comes with the next
+       issue (loop_phase_margin, open).
    * - R19
      - At ss, 1.08 V, 0 C the lock point is near +0.13 V of fp minus fn, where the OTA's fn-side tail sits 15 mV
        above its Vdsat.
      - minor
      - Headroom is checked at each corner's lock point as well as at balance, and the tails are sized for it.
-     - The headroom bench at every corner and crossing.
+     - The headroom bench at every corner and crossing. In this issue: `signoff sim signoff/azolock.toml headroom`
+       at the three corners and `make crossings` on the extracted core, 2026-12-24 (doc/crossings.md): the pump's
+       feet run in triode by design, and at slow and the 1.08 V crossings the OTA pair and the replica tail lose
+       their headroom (headroom_row, open).
    * - R20
      - Mirrored rows make two hops cross the pctl and nbn spine, about 1 fF more on a 25 fF node, 1.2 degrees of
        systematic error.
      - minor
      - Every hop with the same length, layers and crossings, with dummy crossings on the in-row hops.
-     - phase_spacing and core_phase_spacing on the extracted core (with the drawn core).
+     - phase_spacing and core_phase_spacing on the extracted core (with the drawn core). In this issue: the CI run of 2026-12-24 (commit 91283df),
+       phase_spacing 1.03 degrees and core_phase_spacing 1.03 degrees at worst (both met).

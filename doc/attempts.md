@@ -34,6 +34,10 @@ near its top and moves 433 MHz/V. The next attempt is the converter's supply rej
 headroom, not the control path. At slow the held bench's open-loop search deck
 does not find its operating point, and the run is cut at 60 minutes.
 
+The keeper's footers (2026-12-24, for powerdown_current) were not aimed at these rows either. `.ci/run` on a fresh
+clone of commit 91283df gave held_lock 0.208, 1.578 and 0.563% and period_jitter 38.6, 119.2 and 22.7 ps at typical,
+slow and fast, within a few percent of the run before them.
+
 ## phase_spacing_mismatch
 
 | Attempt | Change | Run | worst phase.error_deg |
@@ -63,6 +67,12 @@ The measured shares put the stage's source loads (6.2 ps) and the converter's NM
 the row by area would take about 60 times the area in each, far past the 2.0 mA that the ring, replica and converters
 may take, so the row needs another circuit: a stage whose crossing depends less on its source loads, a converter whose
 trip point does not rest on an NMOS mirror, or a larger ring swing.
+
+Measurements of the changed design, not attempts at this row: the CI runs on the extracted core gave 6.46 to 16.95
+degrees over the 30 samples with the converter of 2026-12-24 (60 uA tails and a keeper), and 4.37 to 25.43 degrees
+(median 11.4) with the keeper's footers added (`.ci/run` on a fresh clone of commit 91283df). The keeper's devices are
+of minimum size, and its footers and the power-down inverter add devices to every converter, so the random draws of
+the two runs differ as well as the circuit; the spread of 30 samples does not separate the two.
 
 ## Ring supply sensitivity
 
