@@ -20,7 +20,7 @@ END = "<!-- end of results -->"
 
 # Benches whose figures are measured on the ring core as drawn and extracted (their decks or cell lists instantiate
 # the ring); every other bench judges schematic leaves. signoff's netlist field names only the leaves.
-EXTRACTED = {"release", "held", "tuning", "phase", "startup", "powerdown", "supply", "headroom"}
+EXTRACTED = {"release", "held", "tuning", "phase", "startup", "powerdown", "supply"}
 
 
 def fail(message):
@@ -59,11 +59,10 @@ def table(values_path, config_path, run):
         bound += f" {row.get('unit', '')}" + (" (stretch)" if row.get("stretch") else "")
         if row["name"] in found:
             value, where, netlist = worst(row, found[row["name"]])
-            if row["figure"].split(".")[0] in EXTRACTED:
-                netlist = "extracted core"
+            source = "extracted core" if row["figure"].split(".")[0] in EXTRACTED else netlist
             samples = len(found[row["name"]])
             where += f", {samples} runs" if samples > 1 else ""
-            lines.append(f"| {row['name']} | {row['figure']} | {bound} | {value:.4g} | {where} | {netlist} | {run} |")
+            lines.append(f"| {row['name']} | {row['figure']} | {bound} | {value:.4g} | {where} | {source} | {run} |")
         else:
             lines.append(f"| {row['name']} | {row['figure']} | {bound} | not measured | | | {run} |")
     return "\n".join(lines)

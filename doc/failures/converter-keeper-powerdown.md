@@ -22,7 +22,7 @@ pd inverter and the pull-up on the P and N sides of the block, had already given
 devices and the pdb jumper load the two sides unequally, and the shared footer node couples them. Neither was kept.
 
 Third fix, kept: each keeper pull-down returns to avss through a footer of its own (0.8/0.13 NMOS, the height of the
-second inverter's pull-down, so the row does not grow), gated by pdb from a minimum inverter of pd. The pd inverter sits
+second inverter's pull-down, so the row grows in length only), gated by pdb from a minimum inverter of pd. The pd inverter sits
 at the centre of the inverter rows with a footer mirrored on each side of it, pdb has a jumper on each side of the centre,
 and each channel of the inverter block lists its tracks in mirror pairs (php, bufp, then the shared net, then bufn, phn),
 so that bufp and bufn meet the same neighbours. The block's substrate tap runs 5.47 um either side of the centre, so that
