@@ -49,11 +49,24 @@ deps:
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# print the open items, then sign off every configuration whole
+# print the open items, then sign off every configuration whole; the configurations run side by side, each into its
+# own log, and all but the macro's at a lower priority (nice), so that they take the cores that the macro's run leaves
+# idle while its longest benches finish
+MAIN_CONFIG := signoff/azolock.toml
 signoff: netlists layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
+	    priority=10; if [ $$config = $(MAIN_CONFIG) ]; then priority=0; fi; \
+	    { nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/logs/$$name.log; \
+	    code=$$(cat build/logs/$$name.status 2>/dev/null || echo missing); \
+	    if [ "$$code" != 0 ]; then echo "signoff run $$config ended with status $$code"; status=1; fi; \
+	done; exit $$status
 
 test: netlists layout unit signoff
 
@@ -62,6 +75,11 @@ demo: netlists
 	signoff sim signoff/azolock.toml release --corner typ_1p20V_25C
 	$(PYTHON) tools/measure.py trace build/signoff/azolock.sim.release/spec/release/typ_1p20V_25C/release.txt build/release_typ.csv
 	$(PYTHON) tools/plot_release.py build/release_typ.csv doc/release_typ.png
+
+# place and route the test controller, then time it at slow and fast
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
 
 # each block's shortest bench at every crossing, outside CI
 CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_100C,ff_wcs_1p32V_100C,ss_bcs_1p08V_0C

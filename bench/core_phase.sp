@@ -50,26 +50,29 @@ cwire11 ph11 0 10f
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11)
 
+* the KLU solver gives the default solver's results sooner (about 11% on the whole macro)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* search the control current for 800 MHz; double it while the ring is too slow to count
+* search the control current for 800 MHz over 8 periods from 20 ns; double it while the ring is too slow to count
 set current = 56e-6
 set lastcurrent = 0
 set lastfreq = 0
 foreach step 1 2 3 4
   alterparam ictl = $current
   reset
-  tran 5p 60n
+  tran 5p 36n
   let tfirst = -1
   let tlast = -1
-  meas tran tfirst when v(ph0)=$&half rise=1 from=25n
-  meas tran tlast when v(ph0)=$&half rise=21 from=25n
+  meas tran tfirst when v(ph0)=$&half rise=1 from=20n
+  meas tran tlast when v(ph0)=$&half rise=9 from=20n
   let freq = 0
   if tfirst > 0 and tlast > tfirst
-    let freq = 20 / (tlast - tfirst)
+    let freq = 8 / (tlast - tfirst)
   end
   let present = $current
   let previous = $lastcurrent
@@ -92,14 +95,15 @@ end
 * final run at the found current
 alterparam ictl = $current
 reset
-tran 5p 60n
+* the same record as the macro's phase bench: about 30 cycles from the kick, and 16 periods from 20 ns for the frequency
+tran 5p 44n
 let tfirst = -1
 let tlast = -1
-meas tran tfirst when v(ph0)=$&half rise=1 from=25n
-meas tran tlast when v(ph0)=$&half rise=21 from=25n
+meas tran tfirst when v(ph0)=$&half rise=1 from=20n
+meas tran tlast when v(ph0)=$&half rise=17 from=20n
 let freq = 0
 if tfirst > 0 and tlast > tfirst
-  let freq = 20 / (tlast - tfirst)
+  let freq = 16 / (tlast - tfirst)
 end
 let freq_mhz = freq / 1e6
 let ictl_ua = $current * 1e6

@@ -23,7 +23,10 @@ xpddrive pd_ideal pd drive 0 driver
 x1 y a vdd vss sg13g2_buf_2
 .ends
 
-xdut avdd avss dvdd dvss ref pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 azolock
+* the test controller holds the force switches open with test_en low; its synchronisers load fb and rst
+xdut avdd avss dvdd dvss ref pd dvss dvss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 fb rst azolock
+xfbload fbsync fb dvdd dvss sg13g2_buf_1
+xrstload rstsync rst dvdd dvss sg13g2_buf_1
 
 * phase loads: one buffer each on its own supply, and wire
 vload load 0 {vdd}

@@ -53,20 +53,24 @@ cwire11 ph11 0 10f
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11)
 
+* the KLU solver gives the default solver's results sooner (about 11% on the whole macro)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* run once at the corner's nominal control current
-tran 5p 60n
+* run once at the corner's nominal control current: the kicked ring runs at its frequency within 20 ns, and the
+* record from 0 to 44 ns holds about 30 cycles for the spacing (a 60 ns record gave errors within 2.5% of these)
+tran 5p 44n
 let tfirst = -1
 let tlast = -1
-meas tran tfirst when v(ph0)=$&half rise=1 from=25n
-meas tran tlast when v(ph0)=$&half rise=21 from=25n
+meas tran tfirst when v(ph0)=$&half rise=1 from=20n
+meas tran tlast when v(ph0)=$&half rise=17 from=20n
 let freq = 0
 if tfirst > 0 and tlast > tfirst
-  let freq = 20 / (tlast - tfirst)
+  let freq = 16 / (tlast - tfirst)
 end
 let freq_mhz = freq / 1e6
 let ictl_ua = nominal * 1e6

@@ -6,7 +6,7 @@ Azolock lock from power-down release
 * every filter node at 0 V after a long power-down
 .ic v(xdut.xcore.fp)=0 v(xdut.xcore.fn)=0 v(xdut.xcore.xfilter.platep)=0 v(xdut.xcore.xfilter.platen)=0
 
-.save v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.vcm) v(xdut.rst)
+.save v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.vcm) v(rst)
 
 .control
 set num_threads=1
@@ -14,7 +14,7 @@ set num_threads=1
 tran 5p 520n 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata release.txt v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.vcm) v(xdut.rst)
+wrdata release.txt v(ref) v(pd) v(ph0) v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.vcm) v(rst)
 .endc
 
 .end

@@ -129,3 +129,29 @@ powerdown bench at fast and by the drawn core's phase bench, because the keeper 
 | 3 | a footer for each keeper pull-down, the pd inverter at the centre of the rows, pdb jumpers either side, tracks in mirror pairs (kept) | the same, 2026-12-24 | 2.61 | 1.03, 0.80, 0.62 degrees |
 
 The runs and the causes are in `failures/converter-keeper-powerdown.md`.
+
+## model_agreement
+
+The release bench runs the whole macro from release on transistors, then starts the model when rst falls (73 ns after
+release) from that run's fp - fn and the phase and frequency of ph0, with parameters measured at the same corner, and
+compares the reference-period frequency from 100 to 500 ns after release.
+
+| Attempt | Change | Run | release.model_error_mhz |
+|---|---|---|---|
+| 1 | model ring at the tuning table's frequency through the pole of pctl from the transistor run's frequency at rst's fall; ring table at six evenly spaced currents, joined straight | the typical transistor run of the CI run of 2026-12-24 (commit 91283df) with the model's parameters from `signoff sim signoff/azolock.toml model --corner typ_1p20V_25C`, compared in a scratch script | 64.2 at typical; 470 at slow (the same way) |
+| 2 | ring table dense around the centre with a monotone cubic (doc/failures/model-ring-table.md), and the oscillator's wake-up from pd release (the tuning bench's circuit with fp = fn, 320 ns) as a share of the settled frequency that multiplies the table | `signoff sim signoff/azolock.toml release` at typical and slow, 2026-12-24 | 58.3 at typical, 149.5 at slow, 33.5 at fast |
+| 3 | the wake-up taken from the core in the macro's own sequence instead of the tuning bench's circuit: bias, pump, filter, CMFB and oscillator from pd release with every filter node at 0 V, init from the second reference edge after release to rst's fall, the pump idle, 360 ns (a scratch deck on the same netlist and header as the release runs; not in the release bench yet) | the release runs of attempt 2 with the model run again from the scratch wake-up table, 2026-12-24 | 44.0 at typical, 121.0 at slow |
+
+At the moment rst falls the ring runs at 625 MHz at typical and 196 MHz at slow, against 806 and 869 MHz settled, so
+the first 100 ns after the loop closes are set by the bias lines' wake-up (the open items wake_up_lines and
+init_frequency). The block bench's wake-up reaches 0.87 of the settled frequency at 73 ns at typical where the macro
+reaches 0.78, and overshoots to 1.07 at 80 ns, so the model's first phase error and the path of the loop differ. Both
+runs converge to 800 MHz, and the typical model stays within 8 MHz of the transistors from about 200 ns on. The second
+attempt's wake-up comes from the tuning bench's circuit, not from the macro's own sequence (the filter's pre-charge and
+the sequencer).
+
+The third attempt follows the macro's own sequence and brings the first reference periods together (324 against 342
+MHz at slow 102 ns after release), but the loops then part: at slow the model overshoots to 1009 MHz where the
+transistors reach 918, and it is still 6 MHz low at 460 ns where the transistors have settled. The model's loop is
+slower to settle than the transistors' from 200 ns on at slow, which points at the pump's current or the tuning slope
+away from fp = fn at that corner, and has not been traced yet.
