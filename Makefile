@@ -51,16 +51,20 @@ unit:
 
 # print the open items, then sign off every configuration whole; the configurations run side by side, each into its
 # own log, and all but the macro's at a lower priority (nice), so that they take the cores that the macro's run leaves
-# idle while its longest benches finish
+# idle while its longest benches finish. The macro's run keeps two more runs going than the machine has cores (signoff's
+# -j): signoff starts runs in the order of the specification's rows, and its release runs at slow and fast, the longest
+# path, come after 44 others while the release at typical and the three held runs hold four slots for half an hour
+# (doc/failures/ci-time.md)
 MAIN_CONFIG := signoff/azolock.toml
+MAIN_JOBS := $(shell echo $$(( $$(nproc) + 2 )))
 signoff: netlists layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
-	    priority=10; if [ $$config = $(MAIN_CONFIG) ]; then priority=0; fi; \
-	    { nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	    priority=10; jobs=""; if [ $$config = $(MAIN_CONFIG) ]; then priority=0; jobs="-j $(MAIN_JOBS)"; fi; \
+	    { nice -n $$priority signoff run $$config $$jobs > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
 	done; wait; status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/logs/$$name.log; \

@@ -138,15 +138,14 @@ def search(folder):
     return control, vcm
 
 
-def held_deck(control, vcm, refdelay, stop, quiet=False):
+def held_deck(control, vcm, refdelay, stop, quiet=False, klu=True):
     """The whole macro from its locked state; quiet runs with the reference held low."""
     # the ring comes from signoff's netlist (the extracted core), so the fixture's schematic copy is left out
     fixture = loopmodel.bench_text("macro_fixture.sp")
     states = [f"v(xdut.xseq.{flop}.net5)={{dvdd}} v(xdut.xseq.{flop}.net6)=0" for flop in SEQUENCER_FLOPS]
     states += [f"v(xdut.{flop}.net5)=0 v(xdut.{flop}.net6)={{dvdd}}" for flop in CLEARED_FLOPS]
     initial = "\n".join(f".ic {state}" for state in states)
-    # with KLU the operating point from these initial conditions failed at slow (timestep too small, 2026-12-25)
-    return loopmodel.prologue("Held lock: whole macro", klu=False) + f"""
+    return loopmodel.prologue("Held lock: whole macro", klu=klu) + f"""
 .param ripple=0.03 refdelay={refdelay} pdhigh=0 pdrelease=1u
 .csparam level={{dvdd / 2}}
 {fixture}
@@ -177,20 +176,31 @@ wrdata held.txt v(ref) v(ph0) v(xdut.xcore.xvco.xring.outp0)
 """
 
 
+def macro_run(name, folder, *arguments, **options):
+    """A whole-macro run with the KLU solver, which gave the same figures about 11% sooner (held_lock at typical,
+    2026-12-25), and again without it where that run fails: from the initial conditions of the slow corner's locked
+    state, KLU once found no operating point (timestep too small, 2026-12-25)."""
+    try:
+        return loopmodel.run(held_deck(*arguments, **options), name, folder, "held")
+    except loopmodel.BenchError as error:
+        print(f"held: {name} failed with KLU ({error}); it runs again with the default solver", flush=True)
+        return loopmodel.run(held_deck(*arguments, **options, klu=False), f"{name}_noklu", folder, "held")
+
+
 def main():
     folder = Path(loopmodel.environment("DIR"))
     control, vcm = search(folder)
 
     # align the gated reference with the first divider edge
-    feedback = loopmodel.run(held_deck(control, vcm, "1u", "15n", quiet=True), "feedback", folder, "held")["feedback"]
-    lag = loopmodel.run(held_deck(control, vcm, "2n", "4n"), "lag", folder, "held")["lag"]
+    feedback = macro_run("feedback", folder, control, vcm, "1u", "15n", quiet=True)["feedback"]
+    lag = macro_run("lag", folder, control, vcm, "2n", "4n")["lag"]
     refdelay = feedback - lag
     if refdelay <= 0:
         fail(f"the first divider edge at {feedback * 1e9:.3f} ns comes before the reference can reach the PFD")
     print(f"aligned_ns = {refdelay * 1e9:.6g}")
 
     # hold lock for 300 ns under the ripple
-    figures = loopmodel.run(held_deck(control, vcm, f"{refdelay:.6e}", "300n"), "held", folder, "held")
+    figures = macro_run("held", folder, control, vcm, f"{refdelay:.6e}", "300n")
     print(f"supply_ma = {figures['supply_ma']:.6g}")
     results = measure.run_held(measure.read_table(folder / "held.txt"))
     for name, value in results.items():

@@ -67,18 +67,31 @@ def stop_running():
             process.kill()
 
 
+# niceness of the release bench's transistor runs, the longest path of the whole sign-off (doc/failures/ci-time.md)
+URGENT_NICE = -5
+
+
 class Run:
     """One ngspice deck, started in the folder; several may run side by side, each on one thread. A background run
     takes a lower priority (nice), so that it only uses the cores that the other runs leave idle: the release bench's
-    characterisation beside its transistor run."""
+    characterisation beside its transistor run. An urgent run takes a higher one where the user may raise it (root,
+    as CI runs), so that the other runs of the sign-off do not stretch it; elsewhere it runs at the normal priority,
+    and says so."""
 
-    def __init__(self, deck, name, folder, tag, background=False):
+    def __init__(self, deck, name, folder, tag, background=False, urgent=False):
         self.name = name
         path = folder / f"{name}.sp"
         path.write_text(deck)
         print(f"{tag}: running {name}", flush=True)
         self.log = folder / f"{name}.log"
-        command = (["nice", "-n", "10"] if background else []) + ["ngspice", "-b", str(path)]
+        priority = []
+        if background:
+            priority = ["nice", "-n", "10"]
+        elif urgent and os.geteuid() == 0:
+            priority = ["nice", "-n", str(URGENT_NICE)]
+        elif urgent:
+            print(f"{tag}: {name} runs at the normal priority, since only root may raise it", flush=True)
+        command = priority + ["ngspice", "-b", str(path)]
         with open(self.log, "w") as log:
             self.process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
         RUNNING.append(self.process)

@@ -118,3 +118,20 @@ about 7700, so the run can still pass CI's 7200 s only on a machine no slower th
 still the release at fast (about 48 minutes alone), which starts only after the phase mismatch samples and the model
 runs, and the pump fault's model runs after the spec check. Next candidates: a shorter phase record, a shorter
 wake-up run in the model's characterisation, and fewer cores taken early by runs that are not on that path.
+
+**Fourth fix (2026-12-25).** The CI run of the try before (on what it had committed) was again stopped at 7200 s. On
+an idle machine the release at fast took 38 minutes (`signoff sim`, 65211 time points in 520 ns), so with its start
+20 to 35 minutes in, the spec check could not end before about an hour. A small model of signoff's slots (runs started
+in row order, one per slot, and sharing the 8 cores by their nice weights), fed with run times of `signoff sim` on an
+idle machine (release 38 minutes at fast, held 30, model 5, a phase sample 1.25), gave 66 minutes for the spec check
+as it was, with the release at fast from 26 to 66 minutes: only four slots churn through the 44 runs ahead of it, and
+once it runs, ten to fourteen other runs share the cores with it. Three changes went in:
+
+- The release bench's transistor run takes a higher priority (nice -5) where the user may raise it, as CI's root may;
+  elsewhere it says that it runs at the normal priority.
+- The Makefile gives the macro's `signoff run` two more slots than the machine has cores (`-j`), so that the runs ahead
+  of the release at slow and fast start sooner; the model gives 56 minutes for the spec check, with the release at fast
+  from 16 to 54 minutes, and the cores busy to the end.
+- The held bench's whole-macro runs use KLU again, and run once more without it where the KLU run fails (the operating
+  point at slow once did): at typical `signoff sim` gave the same figures (freq_error_pct 0.19176%, jitter_pp_ps
+  38.835 ps, supply_ma 2.5848 mA) in 1790 s against 2002 s.
