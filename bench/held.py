@@ -176,15 +176,22 @@ wrdata held.txt v(ref) v(ph0) v(xdut.xcore.xvco.xring.outp0)
 """
 
 
+# whole-macro runs of this bench that failed with KLU
+KLU_FAILED = []
+
+
 def macro_run(name, folder, *arguments, **options):
     """A whole-macro run with the KLU solver, which gave the same figures about 11% sooner (held_lock at typical,
     2026-12-25), and again without it where that run fails: from the initial conditions of the slow corner's locked
-    state, KLU once found no operating point (timestep too small, 2026-12-25)."""
-    try:
-        return loopmodel.run(held_deck(*arguments, **options), name, folder, "held")
-    except loopmodel.BenchError as error:
-        print(f"held: {name} failed with KLU ({error}); it runs again with the default solver", flush=True)
-        return loopmodel.run(held_deck(*arguments, **options, klu=False), f"{name}_noklu", folder, "held")
+    state KLU finds no operating point (timestep too small, `signoff sim` of 2026-12-25), so once one run has failed
+    with it, the later runs, from the same state, go without it."""
+    if not KLU_FAILED:
+        try:
+            return loopmodel.run(held_deck(*arguments, **options), name, folder, "held")
+        except loopmodel.BenchError as error:
+            KLU_FAILED.append(name)
+            print(f"held: {name} failed with KLU ({error}); it and the later runs go with the default solver", flush=True)
+    return loopmodel.run(held_deck(*arguments, **options, klu=False), f"{name}_noklu", folder, "held")
 
 
 def main():

@@ -72,22 +72,18 @@ URGENT_NICE = -5
 
 
 class Run:
-    """One ngspice deck, started in the folder; several may run side by side, each on one thread. A background run
-    takes a lower priority (nice), so that it only uses the cores that the other runs leave idle: the release bench's
-    characterisation beside its transistor run. An urgent run takes a higher one where the user may raise it (root,
-    as CI runs), so that the other runs of the sign-off do not stretch it; elsewhere it runs at the normal priority,
-    and says so."""
+    """One ngspice deck, started in the folder; several may run side by side, each on one thread. An urgent run takes
+    a higher priority where the user may raise it (root, as CI runs), so that the other runs of the sign-off do not
+    stretch it; elsewhere it runs at the normal priority, and says so."""
 
-    def __init__(self, deck, name, folder, tag, background=False, urgent=False):
+    def __init__(self, deck, name, folder, tag, urgent=False):
         self.name = name
         path = folder / f"{name}.sp"
         path.write_text(deck)
         print(f"{tag}: running {name}", flush=True)
         self.log = folder / f"{name}.log"
         priority = []
-        if background:
-            priority = ["nice", "-n", "10"]
-        elif urgent and os.geteuid() == 0:
+        if urgent and os.geteuid() == 0:
             priority = ["nice", "-n", str(URGENT_NICE)]
         elif urgent:
             print(f"{tag}: {name} runs at the normal priority, since only root may raise it", flush=True)
@@ -112,9 +108,9 @@ class Run:
         return figures
 
 
-def run(deck, name, folder, tag, background=False):
+def run(deck, name, folder, tag):
     """Run one ngspice deck in the folder and return its echoed figures."""
-    return Run(deck, name, folder, tag, background).wait()
+    return Run(deck, name, folder, tag).wait()
 
 
 def need(figures, names, deck):
@@ -145,7 +141,7 @@ def filter_devices():
     return sizes
 
 
-def filter_values(folder, tag, background=False):
+def filter_values(folder, tag):
     """Zero resistor (both halves), floating and shunt capacitance from the kit's models at the corner."""
     sizes = filter_devices()
     (rw, rl), (fw, fl), (sw, sl) = sizes["xrhalfp"], sizes["xcfloat"], sizes["xcshuntp"]
@@ -169,14 +165,14 @@ echo "shunt_f = $&shunt"
 .endc
 .end
 """
-    half, floating, shunt = need(run(deck, "filter", folder, tag, background), ["half_ohm", "floating_f", "shunt_f"],
+    half, floating, shunt = need(run(deck, "filter", folder, tag), ["half_ohm", "floating_f", "shunt_f"],
                                  "filter")
     return {"r_zero": 2 * half, "c_series": floating, "c_shunt": shunt}
 
 
 # pump
 
-def pump_currents(folder, tag, background=False):
+def pump_currents(folder, tag):
     """Differential up and dn currents with fp - fn held at 0, the bias and the CMFB in place."""
     deck = prologue("Charge pump currents") + """
 vavdd avdd 0 {vdd}
@@ -213,13 +209,13 @@ echo "dn_a = $&current"
 .endc
 .end
 """
-    up, down = need(run(deck, "pump", folder, tag, background), ["up_a", "dn_a"], "pump")
+    up, down = need(run(deck, "pump", folder, tag), ["up_a", "dn_a"], "pump")
     return {"icp_up": up, "icp_dn": down}
 
 
 # logic timing
 
-def logic_delays(folder, tag, background=False):
+def logic_delays(folder, tag):
     """The PFD's minimum pulse with ref and fb aligned, and the divider's delay from ph0 to fb."""
     deck = prologue("Phase detector and divider timing") + """
 vdvdd dvdd 0 {dvdd}
@@ -255,7 +251,7 @@ echo "divider_s = $&delay"
 .endc
 .end
 """
-    pulse, delay = need(run(deck, "logic", folder, tag, background), ["reset_s", "divider_s"], "logic")
+    pulse, delay = need(run(deck, "logic", folder, tag), ["reset_s", "divider_s"], "logic")
     if not 0 < pulse < 2e-9 or not 0 < delay < 1.25e-9:
         raise BenchError(f"PFD pulse {pulse:.3g} s or divider delay {delay:.3g} s out of any sensible range")
     return {"reset_ns": pulse * 1e9, "divider_ns": delay * 1e9}
@@ -263,7 +259,7 @@ echo "divider_s = $&delay"
 
 # tuning
 
-def control_current(folder, tag, vdd, background=False):
+def control_current(folder, tag, vdd):
     """ictl against fp - fn around vcm (a DC sweep), at the forced ends, and the pole of pctl."""
     deck = prologue("Control current against fp minus fn") + f"""
 vavdd avdd 0 {{vdd}}
@@ -313,7 +309,7 @@ echo "pole_hz = $&pole"
 .endc
 .end
 """
-    figures = run(deck, "control", folder, tag, background)
+    figures = run(deck, "control", folder, tag)
     high, low, centre, pole, vcm = need(figures, ["ictl_high", "ictl_low", "ictl_centre", "pole_hz", "vcm"], "control")
     table = measure.read_table(folder / "sweep.txt")
     pairs = list(zip(measure.column(table, "vd"), measure.column(table, "ictl")))
@@ -388,7 +384,7 @@ def stepped_circuit(title, control=0.0, forced=None, forcehigh=0.0, bias=None):
     return deck if bias is None else warm_start(deck, bias)
 
 
-def bias_levels(folder, tag, background=False):
+def bias_levels(folder, tag):
     """The bias block's outputs once settled: the block alone from pd release, read at 300 ns (they had settled to
     within 20 uV by 150 ns at every corner, 2026-12-25)."""
     reads = "\n".join(f"meas tran level_{node} find v({node}) at=300n\necho \"{node} = $&level_{node}\""
@@ -404,7 +400,7 @@ tran 50p 300n
 .endc
 .end
 """
-    return dict(zip(BIAS_NODES, need(run(deck, "bias", folder, tag, background), BIAS_NODES, "bias")))
+    return dict(zip(BIAS_NODES, need(run(deck, "bias", folder, tag), BIAS_NODES, "bias")))
 
 
 def warm_start(deck, bias):
@@ -458,15 +454,15 @@ wrdata {name}.txt v(ph0) v(pd)
 """, ends
 
 
-def wake_run(folder, tag, background=False):
+def wake_run(folder, tag):
     """The oscillator from pd release with fp = fn, for the wake-up table; it needs no other parameter, so it starts
     first and runs beside the rest of the characterisation. Returns the run, its levels (none for the ring table) and
     its end in s."""
     deck, ends = oscillator_deck("oscillator", "Oscillator wake-up from release with fp = fn", [(0.0, WAKE_STOP_NS)])
-    return Run(deck, "oscillator", folder, tag, background), [], ends
+    return Run(deck, "oscillator", folder, tag), [], ends
 
 
-def warm_runs(folder, tag, currents, centre, background=False):
+def warm_runs(folder, tag, currents, centre):
     """Two warm runs of the tuning circuit side by side, stepping fp - fn to the DC sweep's value for each share of
     RING_LEVELS and of LOW_LEVELS. Returns the runs and, for each, its levels as (fp - fn, share, current) and the end
     of each level in s."""
@@ -478,14 +474,14 @@ def warm_runs(folder, tag, currents, centre, background=False):
         (vd0, i0), (vd1, i1) = crossing[0]
         return (vd0 + (vd1 - vd0) * (target - i0) / (i1 - i0) if i1 > i0 else vd0, share, target)
 
-    bias = bias_levels(folder, tag, background)
+    bias = bias_levels(folder, tag)
     plans = [("oscillator_up", "Oscillator, warm, at the centre and upper control currents", RING_LEVELS),
              ("oscillator_low", "Oscillator, warm, at the lower control currents", LOW_LEVELS)]
     runs = []
     for name, title, shares in plans:
         levels = [level(share) for share, _ in shares]
         deck, ends = oscillator_deck(name, title, [(vd, hold) for (vd, _, _), (_, hold) in zip(levels, shares)], bias)
-        runs.append((Run(deck, name, folder, tag, background), levels, ends))
+        runs.append((Run(deck, name, folder, tag), levels, ends))
     return runs
 
 
@@ -536,19 +532,18 @@ def interpolate(points, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
-def characterise(folder, tag, background=False):
-    """Every model parameter at this corner, and the tuning table of frequency against fp - fn; in the background,
-    every simulation takes a lower priority."""
+def characterise(folder, tag):
+    """Every model parameter at this corner, and the tuning table of frequency against fp - fn."""
     vdd = float(environment("VDD"))
     parameters = {"vdd": vdd}
-    runs = [wake_run(folder, tag, background)]
-    parameters.update(filter_values(folder, tag, background))
-    parameters.update(pump_currents(folder, tag, background))
-    parameters.update(logic_delays(folder, tag, background))
-    currents, extra = control_current(folder, tag, vdd, background)
+    runs = [wake_run(folder, tag)]
+    parameters.update(filter_values(folder, tag))
+    parameters.update(pump_currents(folder, tag))
+    parameters.update(logic_delays(folder, tag))
+    currents, extra = control_current(folder, tag, vdd)
     centre = extra.pop("ictl_centre")
     parameters.update(extra)
-    runs += warm_runs(folder, tag, currents, centre, background)
+    runs += warm_runs(folder, tag, currents, centre)
     for run, _, _ in runs:
         run.wait()
     wake, ring = oscillator_results(folder, tag, runs)

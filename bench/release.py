@@ -46,7 +46,7 @@ def main():
 
     # transistors from release, while the blocks are characterised beside them
     transistors = loopmodel.Run(release_deck(), "release", folder, "release", urgent=True)
-    parameters, tuning, _ = loopmodel.characterise(folder, "release", background=True)
+    parameters, tuning, _ = loopmodel.characterise(folder, "release")
     transistors.wait()
     table = measure.read_table(folder / "release.txt")
     for name, value in measure.run_release(table).items():

@@ -135,3 +135,13 @@ once it runs, ten to fourteen other runs share the cores with it. Three changes 
 - The held bench's whole-macro runs use KLU again, and run once more without it where the KLU run fails (the operating
   point at slow once did): at typical `signoff sim` gave the same figures (freq_error_pct 0.19176%, jitter_pp_ps
   38.835 ps, supply_ma 2.5848 mA) in 1790 s against 2002 s.
+
+The local `.ci/run` of commit b107a84 with these three changes ended green in 3809 s (spec check 3506 s, planted
+faults 296 s), against 5061 and 6252 s for commit 52e1c28 and a0f77c0, with the same figures (a `signoff sim` of the held
+bench at slow ran beside it for its first 58 minutes). The release at slow and fast started 19 and 20 minutes in; their
+transistor runs took 22 and 39 minutes at the higher priority. Two things showed in it. The release bench's
+characterisation still ran at the lower priority, and with ten runs on the cores it starved: at typical its transistor
+run ended 32 minutes in, and the bench waited 19 more minutes for its characterisation; at fast the same wait would
+lengthen the longest path. It now runs at the normal priority, and the lower priority is gone from the benches. And the
+held run at slow took 58 minutes, with its three whole-macro runs each failing with KLU first (about 30 s each); once
+one has failed, the later ones now go without KLU, and the bench's limit is 120 minutes in place of 90.
