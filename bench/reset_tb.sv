@@ -60,6 +60,22 @@ module reset_tb;
         #1 $display("reset_tb: code_valid %0s after %0d cycles", code_valid === 1'b1 ? "high" : "not high", cycle);
     endtask
 
+    // hold rst for 8 reference cycles (the pins drawn anew inside it where asked), release it, and inspect the
+    // outputs in reset, 8 cycles after release and after the next window
+    task automatic reset_cycle(input string clocks, input bit pins_in_reset);
+        rst = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        #1 inspect({"in reset, ", clocks});
+        if (pins_in_reset) random_pins();
+        repeat (6) @(posedge ref_clk);
+        seeded_delay();
+        rst = 1'b0;
+        repeat (8) @(posedge ref_clk);
+        #1 inspect({"8 cycles after release, ", clocks});
+        wait_code_valid();
+        inspect({"a window after release, ", clocks});
+    endtask
+
     initial begin
         // start both clocks with rst and the pins unknown
         #23;
@@ -71,17 +87,7 @@ module reset_tb;
 
         // reset with both clocks running
         seeded_delay();
-        rst = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1 inspect("in reset, both clocks running, pins unknown");
-        random_pins();
-        repeat (6) @(posedge ref_clk);
-        seeded_delay();
-        rst = 1'b0;
-        repeat (8) @(posedge ref_clk);
-        #1 inspect("8 cycles after release");
-        wait_code_valid();
-        inspect("after the first window");
+        reset_cycle("both clocks running", 1'b1);
 
         // reset with fb_clk stopped high
         @(posedge fb_clk);
@@ -89,16 +95,7 @@ module reset_tb;
         random_pins();
         @(posedge ref_clk);
         seeded_delay();
-        rst = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1 inspect("in reset, fb_clk stopped");
-        repeat (6) @(posedge ref_clk);
-        seeded_delay();
-        rst = 1'b0;
-        repeat (8) @(posedge ref_clk);
-        #1 inspect("8 cycles after release, fb_clk stopped");
-        wait_code_valid();
-        inspect("a window after release, fb_clk stopped");
+        reset_cycle("fb_clk stopped", 1'b0);
 
         // restart fb_clk and measure again
         fb_running = 1'b1;

@@ -125,6 +125,16 @@ def log_figure(text, name, path):
 
 # figures
 
+def finish(axes, title, xlabel, ylabel, legend):
+    """The house style of a single-panel plot: small labels, a legend where asked, and a light grid."""
+    axes.set_title(title, fontsize=8)
+    axes.set_xlabel(xlabel, fontsize=8)
+    axes.set_ylabel(ylabel, fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.legend(fontsize=6, loc=legend)
+    axes.grid(alpha=0.3)
+
+
 def save(figure, path):
     figure.set_dpi(DPI)
     figure.tight_layout()
@@ -222,12 +232,8 @@ def tuning(spec, corners, rows, output):
     axes.axhline(rows["tuning_low"]["max"], color="gray", ls=":", lw=1, label="tuning_low and tuning_high limits")
     axes.axhline(rows["tuning_high"]["min"], color="gray", ls=":", lw=1)
     axes.plot([], [], color="gray", ls="--", lw=0.8, label="model's table")
-    axes.set_title("Tuning of the extracted ring core (tuning bench, dashed: model's table)", fontsize=8)
-    axes.set_xlabel("fp minus fn (V), forced ends at the corner's supply", fontsize=8)
-    axes.set_ylabel("ring frequency (MHz)", fontsize=8)
-    axes.tick_params(labelsize=7)
-    axes.legend(fontsize=6, loc="upper left")
-    axes.grid(alpha=0.3)
+    finish(axes, "Tuning of the extracted ring core (tuning bench, dashed: model's table)",
+           "fp minus fn (V), forced ends at the corner's supply", "ring frequency (MHz)", "upper left")
     save(figure, output)
 
 
@@ -298,13 +304,8 @@ def held_periods(spec, corners, output):
         axes.axvspan(edge * 1e9, (edge + width) * 1e9, color="gray", alpha=0.12, lw=0)
         edge += period
     axes.axhline(1e6 / TARGET_MHZ, color="black", ls=":", lw=0.8)
-    axes.set_title(f"ph0 periods of the held run under a {ripple * 1e3:.0f} mV, {1e-6 / period:.0f} MHz square on avdd "
-                   "(grey: high)\nschematic loop with the extracted ring core", fontsize=8)
-    axes.set_xlabel("time (ns)", fontsize=8)
-    axes.set_ylabel("ph0 period (ps)", fontsize=8)
-    axes.tick_params(labelsize=7)
-    axes.legend(fontsize=6, loc="upper right")
-    axes.grid(alpha=0.3)
+    finish(axes, f"ph0 periods of the held run under a {ripple * 1e3:.0f} mV, {1e-6 / period:.0f} MHz square on avdd "
+                 "(grey: high)\nschematic loop with the extracted ring core", "time (ns)", "ph0 period (ps)", "upper right")
     save(figure, output)
 
 
