@@ -113,7 +113,7 @@ Second review
      - The test controller clears code_valid after init and on every change of test_en or test_hi, waits 32
        reference cycles, then opens a new 512-cycle window.
      - Built in rtl/azolock_test.sv. The logic bench (logic_bench, met with 0 failures in the local CI run of
-       2026-12-25, commit 52e1c28, as was test_code with 0.67 counts at worst) checks that
+       2026-12-25, commits 52e1c28 and 29d9fef, as was test_code with 0.67 counts at worst) checks that
        code_valid falls within three reference edges of each change of test_en or test_hi and stays low for 32 plus
        512 cycles, that a change in the middle of a window restarts it, and the code at both ends; test_code compares
        the code at each forced end with the tuning bench at every corner. A tester must wait 30 ns after a pin change
@@ -127,7 +127,7 @@ Second review
        window and limit of model_agreement stay as they are.
      - Built in the release bench, which starts the model from ph0's phase and frequency and fp - fn at rst's fall.
        model_agreement is measured there at every corner and is still missed (58.3, 149.3 and 33.5 MHz at typical,
-       slow and fast in the local CI run of 2026-12-25, commit 52e1c28), because the oscillator's wake-up sets the
+       slow and fast in the local CI runs of 2026-12-25, commits 52e1c28 and 29d9fef), because the oscillator's wake-up sets the
        first 100 ns after the loop closes; it stays on the open list (doc/attempts.md).
 
 Corner-closing review

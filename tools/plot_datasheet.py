@@ -293,7 +293,9 @@ def held_periods(spec, corners, output):
             raise PlotError(f"{folder / 'held.txt'}: fewer than three ph0 edges in the last 300 ns")
         periods = [(later - earlier) * 1e12 for earlier, later in zip(rises, rises[1:])]
         axes.plot([edge * 1e9 for edge in rises[:-1]], periods, lw=0.9, label=corner)
-        squares.add(ripple_square(folder / "held.sp"))
+        # the held bench runs its deck again without KLU where the KLU run fails, and that deck wrote held.txt
+        retried = folder / "held_noklu.sp"
+        squares.add(ripple_square(retried if retried.is_file() else folder / "held.sp"))
     if len(squares) != 1:
         raise PlotError(f"the held runs' decks differ in their avdd ripple: {sorted(squares)}")
     ripple, high, width, period = squares.pop()

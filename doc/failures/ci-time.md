@@ -141,7 +141,15 @@ faults 296 s), against 5061 and 6252 s for commit 52e1c28 and a0f77c0, with the 
 bench at slow ran beside it for its first 58 minutes). The release at slow and fast started 19 and 20 minutes in; their
 transistor runs took 22 and 39 minutes at the higher priority. Two things showed in it. The release bench's
 characterisation still ran at the lower priority, and with ten runs on the cores it starved: at typical its transistor
-run ended 32 minutes in, and the bench waited 19 more minutes for its characterisation; at fast the same wait would
-lengthen the longest path. It now runs at the normal priority, and the lower priority is gone from the benches. And the
+run ended between 25 and 35 minutes in (seen at checks ten minutes apart), and the bench ended only 51 minutes in, once
+its characterisation had had the cores; at fast the same wait would lengthen the longest path. It now runs at the normal priority, and the lower priority is gone from the benches. And the
 held run at slow took 58 minutes, with its three whole-macro runs each failing with KLU first (about 30 s each); once
 one has failed, the later ones now go without KLU, and the bench's limit is 120 minutes in place of 90.
+
+The local `.ci/run` of commit 29d9fef, with the characterisation at the normal priority, ended green in 4365 s (spec
+check 4026 s, planted faults 330 s) with the same figures. The release at slow and fast started 24 and 26 minutes in
+and their transistor runs took 25 and 41 minutes; the release at typical, at its priority from the start, took 40
+minutes, and the release at fast 41, against 38 on an idle machine, so the machine ran slower in this run than in the
+one before (22 and 39 minutes there). For the last 8 minutes of the spec check only the release at fast ran. How long
+CI takes is not known until it has run; at the 1.23 times of the runs that it has finished, this one would take about
+5400 s.
