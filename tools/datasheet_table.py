@@ -38,6 +38,26 @@ def source(row):
     return BENCH_SOURCES[bench]
 
 
+def limit_text(row):
+    """A row's bounds and unit in words, as the tables print them."""
+    bound = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                            f"at most {row['max']:g}" if "max" in row else "") if part)
+    return bound + f" {row.get('unit', '')}"
+
+
+def write_between(path, start, end, text, tag):
+    """Replace the part of a file between its one pair of markers with the text."""
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"{tag}: {path}: no such file")
+    content = path.read_text()
+    if content.count(start) != 1 or content.count(end) != 1 or content.index(start) > content.index(end):
+        sys.exit(f"{tag}: {path} does not hold exactly one pair of results markers")
+    head, rest = content.split(start, 1)
+    path.write_text(head + start + "\n" + text + "\n" + end + rest.split(end, 1)[1])
+    print(f"{tag}: wrote the table into {path}", file=sys.stderr)
+
+
 def margin(row, value):
     return min(row["max"] - value if "max" in row else math.inf, value - row["min"] if "min" in row else math.inf)
 
@@ -85,9 +105,7 @@ def table(values_path, config_path, run):
              "| Row | Figure | Limit | Worst | Corner | Source | Status | Run |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        bound = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
-                                                f"at most {row['max']:g}" if "max" in row else "") if part)
-        bound += f" {row.get('unit', '')}"
+        bound = limit_text(row)
         stretch = " (stretch)" if row.get("stretch") else ""
         if row["name"] not in found:
             lines.append(f"| {row['name']} | {row['figure']} | {bound} | | | {source(row)} | not measured{stretch} | |")
@@ -114,16 +132,7 @@ def main():
         print(text)
         return
 
-    # replace the part between the markers
-    datasheet = Path(sys.argv[4])
-    if not datasheet.is_file():
-        fail(f"{datasheet}: no such file")
-    content = datasheet.read_text()
-    if content.count(START) != 1 or content.count(END) != 1 or content.index(START) > content.index(END):
-        fail(f"{datasheet} does not hold exactly one pair of results markers")
-    head, rest = content.split(START, 1)
-    datasheet.write_text(head + START + "\n" + text + "\n" + END + rest.split(END, 1)[1])
-    print(f"datasheet_table: wrote the table into {datasheet}", file=sys.stderr)
+    write_between(sys.argv[4], START, END, text, "datasheet_table")
 
 
 if __name__ == "__main__":
