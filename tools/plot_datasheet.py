@@ -17,6 +17,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+from datasheet_table import spec_rows  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "azolock.toml"
 TARGET_MHZ = 800.0
@@ -40,9 +41,8 @@ def say(message):
 def configuration():
     """Corners, and the rows whose limits the plots draw, from the models configuration."""
     config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    corners = [corner["name"] for corner in limits.get("corner", [])]
-    rows = {row["name"]: row for row in limits.get("spec", []) + config.get("spec", [])}
+    corners = [corner["name"] for corner in tomllib.loads((ROOT / config["include"]).read_text()).get("corner", [])]
+    rows = {row["name"]: row for row in spec_rows(CONFIG)}
     needed = ["tuning_low", "tuning_high", "lock", "phase_spacing_mismatch"]
     missing = [name for name in needed if name not in rows]
     if len(corners) < 1 or missing:
