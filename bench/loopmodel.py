@@ -438,20 +438,26 @@ def four_periods(rises, start_ns, stop_ns=None):
     return 4 / (after[-1] - after[0]) / 1e6 if len(after) == 5 else None
 
 
+def recorded(circuit, name, stop, nodes=("ph0",)):
+    """An oscillator circuit run to a stop (s) with a 20 ps step, writing its nodes into NAME.txt."""
+    probes = " ".join(f"v({node})" for node in nodes)
+    saves = "".join(f".save v({node})\n" for node in nodes if node != "ph0")
+    return circuit + f"""
+{saves}.control
+set num_threads=1
+tran 20p {stop:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
 def oscillator_deck(name, title, levels, bias=None):
     """The tuning circuit with fp - fn held at each level (V, ns) in turn, recording ph0 and pd."""
     points, ends = steps(levels)
-    return stepped_circuit(title, control=points, bias=bias) + f"""
-.save v(pd)
-.control
-set num_threads=1
-tran 20p {ends[-1]:.4e}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(ph0) v(pd)
-.endc
-.end
-""", ends
+    return recorded(stepped_circuit(title, control=points, bias=bias), name, ends[-1], ("ph0", "pd")), ends
 
 
 def wake_run(folder, tag):
@@ -567,14 +573,20 @@ def characterise(folder, tag):
 
 # model runs
 
+def compiled(folder, name, sources):
+    """The Icarus binary NAME.vvp of the sources (paths under the project), compiled once in the run folder."""
+    binary = folder / f"{name}.vvp"
+    if not binary.exists():
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / source) for source in sources],
+                              capture_output=True, text=True)
+        if done.returncode:
+            raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return binary
+
+
 def run_model(folder, tag, parameters, start, ref_first_ns, rst_ns, stop_ns, release_ns, name="model"):
     """Run the model in Icarus; returns ph0's and ref's rising edges in seconds of the model's time."""
-    binary = folder / "model.vvp"
-    if not binary.exists():
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "bench" / "model_tb.sv"),
-                                   str(ROOT / "model" / "azolock_model.sv")], capture_output=True, text=True)
-        if compiled.returncode:
-            raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    binary = compiled(folder, "model", ["bench/model_tb.sv", "model/azolock_model.sv"])
     edges = folder / f"{name}_edges.txt"
     arguments = {key: parameters[key] for key in MODEL_PARAMETERS}
     arguments.update(start_vd=start["vd"], start_phase=start["phase"], start_mhz=start["mhz"],
@@ -606,10 +618,13 @@ def phase_margin(parameters, tuning, vd):
     series, shunt, resistance = 2 * parameters["c_series"], parameters["c_shunt"], parameters["r_zero"] / 2
     pole = parameters["pctl_ns"] * 1e-9
 
+    def half(s):
+        """The impedance of one side of the filter to its centre."""
+        return 1 / (s * shunt + 1 / (resistance + 1 / (s * series)))
+
     def loop(frequency):
         s = 2j * math.pi * frequency
-        half = 1 / (s * shunt + 1 / (resistance + 1 / (s * series)))
-        return (current / (2 * math.pi) * 2 * half * 2 * math.pi * gain_hz / s / DIVIDE
+        return (current / (2 * math.pi) * 2 * half(s) * 2 * math.pi * gain_hz / s / DIVIDE
                 / (1 + s * pole) * cmath.exp(-s * REF_PERIOD / 2))
 
     low, high = 1e3, 1e9
@@ -624,11 +639,6 @@ def phase_margin(parameters, tuning, vd):
     crossover = math.sqrt(low * high)
     # unwrapped: the integrator, the filter, the pole of pctl and the sampling delay
     omega = 2 * math.pi * crossover
-    s = 1j * omega
-    filter_phase = math.degrees(cmath.phase(1 / (s * shunt + 1 / (resistance + 1 / (s * series)))))
+    filter_phase = math.degrees(cmath.phase(half(1j * omega)))
     phase = -90 + filter_phase - math.degrees(math.atan(omega * pole)) - math.degrees(omega * REF_PERIOD / 2)
     return 180 + phase, crossover, gain_hz
-
-
-def frequencies(ph0, ref, start, stop):
-    return measure.period_frequencies(ph0, ref, start, stop)

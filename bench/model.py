@@ -38,7 +38,7 @@ def main():
     stop_ns = RELEASE_NS + STOP_US * 1e3 + 10
     ph0, ref = loopmodel.run_model(folder, "model", parameters, start, REF_FIRST_NS, rst_ns, stop_ns, RELEASE_NS)
     release, stop = RELEASE_NS * 1e-9, (RELEASE_NS + STOP_US * 1e3) * 1e-9
-    frequencies = loopmodel.frequencies(ph0, ref, release, stop)
+    frequencies = loopmodel.measure.period_frequencies(ph0, ref, release, stop)
     with open(folder / "model_lock.csv", "w") as trace:
         trace.write("time_ns,freq_mhz\n" + "".join(f"{(start - release) * 1e9:.4f},{frequency * 1e-6:.4f}\n"
                                                    for start, frequency in frequencies))

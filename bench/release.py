@@ -72,7 +72,7 @@ def main():
     # compare reference period by reference period
     window = (release + COMPARE_NS[0] * 1e-9, release + COMPARE_NS[1] * 1e-9)
     transistors = measure.period_frequencies(measure.edges(table, "ph0"), reference, *window)
-    model = dict((round(start * 1e12), frequency) for start, frequency in loopmodel.frequencies(ph0, ref, *window))
+    model = dict((round(start * 1e12), frequency) for start, frequency in measure.period_frequencies(ph0, ref, *window))
     worst = 0.0
     rows = []
     for begin, frequency in transistors:

@@ -13,29 +13,22 @@ import sys
 from pathlib import Path
 
 import loopmodel
+import tuning
 
 measure = loopmodel.measure
 WINDOW_CYCLES = 512
-# the filter forced low from the warm start, then high (ns), and the start of the low end's 4 periods
+# the filter forced low from the warm start, then high (ns); the low end's 4 periods start where the tuning bench's do
 LOW_NS = 110
 HIGH_NS = 120
-LOW_START_NS = 60
+LOW_START_NS = next(start_ns for key, _, _, start_ns in tuning.POINTS if key == "fmin")
 
 
 def forced_ends(folder):
     """The tuning bench's circuit, started warm, with the filter forced low, then high; returns both frequencies."""
     points, ends = loopmodel.steps([(0.0, LOW_NS), (1.0, HIGH_NS)])
-    deck = loopmodel.stepped_circuit("Azolock tuning range (forced ends)", forcehigh=points,
-                                     bias=loopmodel.bias_levels(folder, "testcode")) + f"""
-.control
-set num_threads=1
-tran 20p {ends[-1]:.4e}
-set wr_singlescale
-set wr_vecnames
-wrdata forced.txt v(ph0)
-.endc
-.end
-"""
+    deck = loopmodel.recorded(loopmodel.stepped_circuit("Azolock tuning range (forced ends)", forcehigh=points,
+                                                        bias=loopmodel.bias_levels(folder, "testcode")),
+                              "forced", ends[-1])
     loopmodel.run(deck, "forced", folder, "testcode")
     rises = measure.edges(measure.read_table(folder / "forced.txt"), "ph0")
     # the low end over 4 periods once the warm start has settled, as the tuning bench measures it
@@ -48,14 +41,8 @@ wrdata forced.txt v(ph0)
 
 def controller_code(folder, parameters, table, end):
     """Run the controller around the forced model; returns its code and the model's frequency in its window."""
-    binary = folder / "testcode.vvp"
-    if not binary.exists():
-        sources = [loopmodel.ROOT / "bench" / "testcode_tb.sv", loopmodel.ROOT / "rtl" / "azolock_test.sv",
-                   loopmodel.ROOT / "model" / "azolock_model.sv"]
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
-                                  capture_output=True, text=True)
-        if compiled.returncode:
-            raise loopmodel.BenchError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    binary = loopmodel.compiled(folder, "testcode", ["bench/testcode_tb.sv", "rtl/azolock_test.sv",
+                                                     "model/azolock_model.sv"])
     arguments = {key: parameters[key] for key in loopmodel.MODEL_PARAMETERS}
     arguments.update(start_vd=0.0, start_phase=0.0, start_mhz=(table[0][1] + table[-1][1]) / 2)
     plusargs = [f"+{key}={value:.9g}" for key, value in arguments.items()] + [f"+table={table_file(folder, table)}",

@@ -41,16 +41,7 @@ def deck(name, bias):
     else:
         circuit = loopmodel.stepped_circuit("Azolock tuning range: forced low, then -0.3 V", control=-SWEEP_V,
                                             forced=step(OPEN_NS, 1.0, 0.0), forcehigh=0.0, bias=bias)
-    return circuit + f"""
-.control
-set num_threads=1
-tran 20p {STOP_NS[name]}n
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(ph0)
-.endc
-.end
-"""
+    return loopmodel.recorded(circuit, name, STOP_NS[name] * 1e-9)
 
 
 def main():
