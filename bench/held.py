@@ -176,21 +176,26 @@ wrdata held.txt v(ref) v(ph0) v(xdut.xcore.xvco.xring.outp0)
 """
 
 
-# whole-macro runs of this bench that failed with KLU
+# whole-macro runs of this bench whose operating point KLU did not find
 KLU_FAILED = []
+# what ngspice prints when it finds no operating point for a transient
+NO_OPERATING_POINT = "The operating point could not be simulated successfully."
 
 
 def macro_run(name, folder, *arguments, **options):
     """A whole-macro run with the KLU solver, which gave the same figures about 11% sooner (held_lock at typical,
-    2026-12-25), and again without it where that run fails: from the initial conditions of the slow corner's locked
-    state KLU finds no operating point (timestep too small, `signoff sim` of 2026-12-25), so once one run has failed
-    with it, the later runs, from the same state, go without it."""
+    2026-12-25), and again without it where KLU finds no operating point: from the initial conditions of the slow
+    corner's locked state it does not (timestep too small, `signoff sim` of 2026-12-25), so once it has not, the later
+    runs, from the same state, go without it. Any other failure fails the bench."""
     if not KLU_FAILED:
         try:
             return loopmodel.run(held_deck(*arguments, **options), name, folder, "held")
         except loopmodel.BenchError as error:
+            if NO_OPERATING_POINT not in (folder / f"{name}.log").read_text(errors="replace"):
+                raise
             KLU_FAILED.append(name)
-            print(f"held: {name} failed with KLU ({error}); it and the later runs go with the default solver", flush=True)
+            print(f"held: {name} found no operating point with KLU ({error}); it and the later runs go with the "
+                  "default solver", flush=True)
     return loopmodel.run(held_deck(*arguments, **options, klu=False), f"{name}_noklu", folder, "held")
 
 
