@@ -85,7 +85,7 @@ it finds their operating point (not at slow). In this run the release at slow an
 their transistor runs took 25 and 41 minutes, and the held runs ended 57 to 65 minutes in. A run of commit b107a84
 (the same but for the release bench's characterisation at a lower priority) took 3809 s, with the release at fast
 starting 20 minutes in; the machine's pace differs from run to run (the release at fast took 39 minutes there and 41
-here, against 38 on an idle machine). How long CI takes is not known until it has run. The bench limits are 120 minutes
+here, against 38 on an idle machine). A last local `.ci/run`, of commit 9e939b8 (the benches' shared pieces folded together, with the same decks), ended green in 3805 s with the same worst figures. How long CI takes is not known until it has run. The bench limits are 120 minutes
 for held, 110 for release and 45 for tuning. Each ngspice run is one thread; the minutes below are each bench
 run's wall time in that loaded run, where the command benches run up to three ngspice runs side by side, from
 `tools/bench_minutes.py`:

@@ -153,3 +153,8 @@ minutes, and the release at fast 41, against 38 on an idle machine, so the machi
 one before (22 and 39 minutes there). For the last 8 minutes of the spec check only the release at fast ran. How long
 CI takes is not known until it has run; at the 1.23 times of the runs that it has finished, this one would take about
 5400 s.
+
+A last local `.ci/run`, of commit 9e939b8 (the oscillator benches' recording block, the Icarus compile step and the
+tables' readers folded together with the same decks, and the held bench's KLU fallback narrowed to a missing operating
+point), ended green in 3805 s (spec check 3490 s, planted faults 308 s) with the same worst figures; the release at
+fast started 19 minutes in.
