@@ -121,18 +121,22 @@ def table(values_path, config_path, run):
     return "\n".join(lines)
 
 
-def main():
+def command(tag, usage, make_table, start, end):
+    """Both tables' command line: print the table, or write it between the markers of the file named last."""
     if len(sys.argv) not in (4, 5):
-        fail("usage: datasheet_table.py VALUES.csv CONFIG.toml RUN [DATASHEET.md]")
+        sys.exit(f"{tag}: usage: {usage}")
     try:
-        text = table(*sys.argv[1:4])
+        text = make_table(*sys.argv[1:4])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(str(error))
+        sys.exit(f"{tag}: {error}")
     if len(sys.argv) == 4:
         print(text)
         return
+    write_between(sys.argv[4], start, end, text, tag)
 
-    write_between(sys.argv[4], START, END, text, "datasheet_table")
+
+def main():
+    command("datasheet_table", "datasheet_table.py VALUES.csv CONFIG.toml RUN [DATASHEET.md]", table, START, END)
 
 
 if __name__ == "__main__":
