@@ -158,3 +158,26 @@ A last local `.ci/run`, of commit 9e939b8 (the oscillator benches' recording blo
 tables' readers folded together with the same decks, and the held bench's KLU fallback narrowed to a missing operating
 point), ended green in 3805 s (spec check 3490 s, planted faults 308 s) with the same worst figures; the release at
 fast started 19 minutes in.
+
+**Fifth part (2026-12-25, a slower machine).** The local `.ci/run` of commit 2a65235 (the tables' command line folded
+together, the decks as in 9e939b8) ran on another machine and ended in SIGNOFF FAIL after 7068 s (spec
+check 6382 s, planted faults 665 s): the startup bench at typical had not finished after its default 30 minutes (18
+minutes in the run of 29d9fef). Every figure was that of the runs before. Each run took about 1.6 times as long as on
+the machine before: the release at fast took about 63 CPU minutes (38 on the idle machine before), and the held bench
+at slow 100 of its 120 minutes. The run's processes, summed every 20 s from /proc, had used about 745 CPU minutes by
+the end of the spec check, that is 93 minutes of all eight cores: the cores were all busy until 83 minutes in, and
+then the held runs and the release at fast ran on alone for 23 minutes. On such a machine no order of the runs brings
+the spec check much under 93 minutes; only less simulation does. The CPU time goes to the six whole-macro transistor
+runs (release and held, about 280 CPU minutes), to the oscillator characterisation that the model bench, the release
+bench and the planted pump fault each make at every corner (nine of about 27 CPU minutes each, about 240 with the
+fault's), to the held search (about 50) and to the phase bench's 33 runs (about 75).
+
+What went in: `patience = 2` in both configurations, so that every time-out is twice its bench's minutes (signoff's
+own setting for that). The local `.ci/run` of commit 33dcab7 with it ended green in 6901 s (spec check 6231 s, planted faults 657 s) with the same figures; the startup
+bench at typical took 30.7 minutes, the held bench at slow 95.7 and the release at fast, which started 42 minutes in,
+64.9.
+
+Still open: on a machine this slow the whole run takes about as long as CI allows. The next cut is the
+characterisation's oscillator time (fewer ring levels or shorter holds, 760 ns of oscillator in three runs now), which
+moves the model's figures and needs the model, release and test-code benches checked again at every corner; it was
+not made in this session.
