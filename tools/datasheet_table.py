@@ -62,6 +62,11 @@ def margin(row, value):
     return min(row["max"] - value if "max" in row else math.inf, value - row["min"] if "min" in row else math.inf)
 
 
+def worst(row, values):
+    """The value with the least margin to the row's nearer bound, with its corner."""
+    return min(values, key=lambda item: margin(row, item[0]))
+
+
 def spec_rows(config_path):
     """The [[spec]] rows of a configuration, those of its included file first."""
     config = tomllib.loads(Path(config_path).read_text())
@@ -113,7 +118,7 @@ def table(values_path, config_path, run):
 
         # report the value nearest its bound
         values = found[row["name"]]
-        value, where = min(values, key=lambda item: margin(row, item[0]))
+        value, where = worst(row, values)
         where += f", {len(values)} runs" if len(values) > 1 else ""
         status = ("met" if margin(row, value) >= 0 else "missed") + stretch
         lines.append(f"| {row['name']} | {row['figure']} | {bound} | {value:.4g} | {where} | {source(row)} | {status} "
