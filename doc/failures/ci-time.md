@@ -173,9 +173,9 @@ bench and the planted pump fault each make at every corner (nine of about 27 CPU
 fault's), to the held search (about 50) and to the phase bench's 33 runs (about 75).
 
 What went in: `patience = 2` in both configurations, so that every time-out is twice its bench's minutes (signoff's
-own setting for that). The local `.ci/run` of commit 33dcab7 with it ended green in 6901 s (spec check 6231 s, planted faults 657 s) with the same figures; the startup
-bench at typical took 30.7 minutes, the held bench at slow 95.7 and the release at fast, which started 42 minutes in,
-64.9.
+own setting for that). The local `.ci/run` of commit 33dcab7 with it ended green in 6901 s (spec check 6231 s, planted
+faults 657 s) with the same figures; the startup bench at typical took 30.7 minutes, the held bench at slow 95.7 and
+the release at fast, which started 42 minutes in, 64.9.
 
 Still open: on a machine this slow the whole run takes about as long as CI allows. The next cut is the
 characterisation's oscillator time (fewer ring levels or shorter holds, 760 ns of oscillator in three runs now), which
