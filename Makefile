@@ -86,11 +86,21 @@ flow:
 	$(PYTHON) flow/run.py
 
 # each block's shortest bench at every crossing, outside CI
-CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_100C,ff_wcs_1p32V_100C,ss_bcs_1p08V_0C
-CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd headroom
+CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_100C,ff_wcs_1p32V_100C,ss_bcs_1p08V_0C,ss_1p08V_100C,tt_1p08V_100C
+CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd headroom tuning
 
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/run.log 2>&1; \
 	    status=$$?; cat build/crossings/run.log; exit $$status
+
+# the whole loop from release on transistors and the model's lock at the two crossings where the ring is slowest for
+# its control current (1.08 V, 100 C), outside CI: about an hour and a half of CPU per crossing
+HOT_CROSSINGS := ss_1p08V_100C,tt_1p08V_100C
+
+.PHONY: crossing-lock
+crossing-lock: netlists layout
+	@mkdir -p build/crossings
+	signoff sim bench/crossings.toml release model --corner $(HOT_CROSSINGS) --out build/crossings/lock > build/crossings/lock.log 2>&1; \
+	    status=$$?; cat build/crossings/lock.log; exit $$status

@@ -1,7 +1,7 @@
 Stage noise and a thermal cycle jitter estimate
 .include ../spice/ring.spice
 
-.param ictl=88.6u
+.param ictl=102.9u
 
 * supplies and bias stand-ins
 vavdd avdd 0 {vdd}
@@ -27,10 +27,10 @@ vdrive inp cross dc 0 ac 1
 xdut avdd avss inp cross pctl nbn outp outn stage
 xnext avdd avss outp outn pctl nbn nextp nextn stage
 xconverter avdd avss pd pbias outp outn php phn converter
-* wiring of a drawn stage output (extracted: 13.3 fF to ground and quiet nets, 3.9 fF from outp to outn)
-cwirep outp avss 13.3f
-cwiren outn avss 13.3f
-cwirepn outp outn 3.9f
+* wiring of a drawn stage output (extracted: 14.7 fF to ground and quiet nets, 4.0 fF from outp to outn)
+cwirep outp avss 14.7f
+cwiren outn avss 14.7f
+cwirepn outp outn 4.0f
 cwirephp php avss 13f
 cwirephn phn avss 13f
 

@@ -2,7 +2,7 @@ Ring phases at 800 MHz
 .include ../spice/ring.spice
 
 * pick the nominal control current for 800 MHz by corner supply (slow 1.08 V, typical 1.20 V, fast 1.32 V)
-.param ictl={vdd < 1.14 ? 80.5u : (vdd < 1.26 ? 88.6u : 92.0u)}
+.param ictl={vdd < 1.14 ? 92.3u : (vdd < 1.26 ? 102.9u : 108.4u)}
 .csparam half={vdd/2}
 .csparam nominal={ictl}
 

@@ -1,5 +1,5 @@
 Replica bias loop gain
-.param ictl=88.6u
+.param ictl=102.9u
 
 * supplies and bias stand-ins
 vavdd avdd 0 {vdd}
@@ -12,12 +12,12 @@ rvsw vswsource vsw 10k
 
 * copy of the replica cell with the loop opened between the amplifier and the replica load gate
 .subckt replicaopen avdd avss pctl vsw nbias nbn nbnload
-xmdiode pctl pctl avdd avdd sg13_lv_pmos w=17.5u l=1u ng=10
-xmtail tail pctl avdd avdd sg13_lv_pmos w=12.25u l=1u ng=7
-xmon replica avss tail tail sg13_lv_pmos w=2u l=0.13u ng=1
-xmoff avss vsw tail tail sg13_lv_pmos w=2u l=0.13u ng=1
-xmdiodeload replica replica avss avss sg13_lv_nmos w=0.3u l=0.3u ng=1
-xmsourceload replica nbnload avss avss sg13_lv_nmos w=0.5u l=0.3u ng=1
+xmdiode pctl pctl avdd avdd sg13_lv_pmos w=25u l=1u ng=10
+xmtail tail pctl avdd avdd sg13_lv_pmos w=17.5u l=1u ng=7
+xmon replica avss tail tail sg13_lv_pmos w=4u l=0.13u ng=1
+xmoff avss vsw tail tail sg13_lv_pmos w=4u l=0.13u ng=1
+xmdiodeload replica replica avss avss sg13_lv_nmos w=0.45u l=0.3u ng=1
+xmsourceload replica nbnload avss avss sg13_lv_nmos w=0.75u l=0.3u ng=1
 xmamptail amptail nbias avss avss sg13_lv_nmos w=2u l=1u ng=1
 xmampsense mirror replica amptail avss sg13_lv_nmos w=8u l=0.5u ng=2
 xmampref nbn vsw amptail avss sg13_lv_nmos w=8u l=0.5u ng=2
@@ -34,8 +34,8 @@ xopen avdd avss pctl vsw nbias nbn nbnload replicaopen
 lbreak nbn nbnload 1G
 cbreak nbnload inject 1
 vinject inject 0 dc 0 ac 1
-* nbn wiring of the drawn core (extracted 128 fF, 53 fF of it to pctl), all to avss here
-cwirenbn nbn avss 128f
+* nbn wiring of the drawn core (extracted 132 fF, 55 fF of it to pctl), all to avss here
+cwirenbn nbn avss 132f
 xstage0 avdd avss vsw avss pctl nbn s0p s0n stage
 xstage1 avdd avss avss vsw pctl nbn s1p s1n stage
 xstage2 avdd avss vsw avss pctl nbn s2p s2n stage
@@ -46,14 +46,14 @@ xstage5 avdd avss avss vsw pctl nbn s5p s5n stage
 * the real cell at the same bias, to check the copy
 iictlcheck pctlcheck avss {ictl}
 xcheck avdd avss pd pctlcheck vsw nbias nbncheck replica
-cwirecheck nbncheck avss 128f
+cwirecheck nbncheck avss 132f
 
 .control
 set num_threads=1
 set worst = 1000
 set failed = 0
 * near the low end (about twice the OTA floor), the 800 MHz point and the OTA top, as in the first cut scaled with the OTA
-foreach current 24u 88.6u 156u
+foreach current 28u 102.9u 195u
   alterparam ictl = $current
   reset
   op

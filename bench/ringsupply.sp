@@ -2,7 +2,7 @@ Ring supply step with an ideal control current
 .include ../spice/ring.spice
 
 * set the nominal control current for 800 MHz, as in the phase bench
-.param ictl={vdd < 1.14 ? 80.5u : (vdd < 1.26 ? 88.6u : 92.0u)}
+.param ictl={vdd < 1.14 ? 92.3u : (vdd < 1.26 ? 102.9u : 108.4u)}
 .param step=0.03
 .csparam crossing={vdd / 2}
 .csparam step={step}

@@ -1,7 +1,7 @@
 Ring tuning against the control current
 .include ../spice/ring.spice
 
-.param ictl=88.6u dvstep=0
+.param ictl=102.9u dvstep=0
 .csparam half={vdd/2}
 
 * supplies and bias stand-ins
@@ -55,7 +55,7 @@ cwire11 ph11 0 10f
 set num_threads=1
 
 * sweep the control current
-foreach microamps 11 45 88.6 120 156 210
+foreach microamps 14 45 102.9 140 190 240
   let current = $microamps * 1e-6
   alterparam ictl = $&current
   reset
@@ -73,7 +73,7 @@ foreach microamps 11 45 88.6 120 156 210
 end
 
 * step avdd by 30 mV at 40 ns
-alterparam ictl = 88.6u
+alterparam ictl = 102.9u
 alterparam dvstep = 30m
 reset
 tran 5p 70n

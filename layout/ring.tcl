@@ -6,17 +6,17 @@ snap internal
 drc off
 
 # Stage sizes as width, length and fingers (um)
-set size(stage,tail)   {24.5 1 14}
-set size(stage,pair)   {4 0.13 2}
-set size(stage,diode)  {0.6 0.3 2}
-set size(stage,source) {1 0.3 2}
+set size(stage,tail)   {35 1 14}
+set size(stage,pair)   {8 0.13 2}
+set size(stage,diode)  {0.9 0.3 2}
+set size(stage,source) {1.5 0.3 2}
 
 # Replica sizes
-set size(replica,diode)  {17.5 1 10}
-set size(replica,tail)   {12.25 1 7}
-set size(replica,pair)   {2 0.13 1}
-set size(replica,dload)  {0.3 0.3 1}
-set size(replica,sload)  {0.5 0.3 1}
+set size(replica,diode)  {25 1 10}
+set size(replica,tail)   {17.5 1 7}
+set size(replica,pair)   {4 0.13 1}
+set size(replica,dload)  {0.45 0.3 1}
+set size(replica,sload)  {0.75 0.3 1}
 set size(replica,amptail) {2 1 1}
 set size(replica,amp)    {8 0.5 2}
 set size(replica,mirror) {2 1 1}
@@ -27,7 +27,7 @@ set size(replica,nbnoff) {1 0.13 1}
 set size(replica,cap)    {18 18}
 
 # Converter sizes for each comparator
-set size(converter,tail)   {36 1 6}
+set size(converter,tail)   {48 1 6}
 set size(converter,pair)   {2 0.13 2}
 set size(converter,mirror) {1 0.3 2}
 set size(converter,pd)     {0.15 0.13 1}
@@ -35,11 +35,6 @@ set size(converter,inv1p)  {0.8 0.13 1}
 set size(converter,inv1n)  {0.5 0.13 1}
 set size(converter,inv2p)  {2 0.13 1}
 set size(converter,inv2n)  {0.8 0.13 1}
-set size(converter,latp)   {0.3 0.13 1}
-set size(converter,latn)   {0.15 0.13 1}
-set size(converter,foot)   {0.8 0.13 1}
-set size(converter,pdinvp) {0.3 0.13 1}
-set size(converter,pdinvn) {0.15 0.13 1}
 
 # Floorplan (um)
 set floor(gap) 3.0
@@ -200,6 +195,18 @@ proc channel {name y nets} {
         incr i
     }
     return [expr {$y + 0.3 + $i * $pitch}]
+}
+
+# Allocate a channel whose php-side nets share each track with their phn-side mirror images, which lie on the
+# other half of the cell, so that every mirrored net gets straps of the same length
+proc mirrored {name y nets} {
+    global tracks
+    set top [channel $name $y $nets]
+    foreach net $nets {
+        set other [string map {outp outn bufp bufn php phn} $net]
+        if {$other ne $net} {set tracks($name,$other) $tracks($name,$net)}
+    }
+    return $top
 }
 
 # Strap each pin to its track in the channel above or below
@@ -392,7 +399,7 @@ proc converter {} {
     begin converter
     array unset span
     set x0 1.0
-    foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n latp latn foot pdinvp pdinvn} {set $key $size(converter,$key)}
+    foreach key {tail pair mirror pd inv1p inv1n inv2p inv2n} {set $key $size(converter,$key)}
 
     # draw each input pair in its own tail's well, with its gates below
     set y [channel gp2 0 {inp - - inn - tailp tailn}]
@@ -453,36 +460,28 @@ proc converter {} {
     set y [channel gp1 [expr {$ty2 + 1.1}] {pbias avdd}]
     straps $pins gp1 sdp1
 
-    # draw the inverters back to back, pulldowns with their gates below and drains above;
-    # the keeper's footers mirror each other about the power-down inverter at the centre
-    set y [channel gin [expr {$y + 1.0}] {pdb outp bufp pd bufn outn}]
+    # draw the inverters back to back, pulldowns with their gates below and drains above; the phn side is the mirror
+    # image of the php side, so bufp and bufn, php and phn carry the same wire
+    set y [mirrored gin [expr {$y + 1.0}] {outp bufp}]
     set pins {}
     tap p avss [expr {$centre - 5.47}] [expr {$centre + 5.47}] [expr {$y + 0.2}]
     set n [list [list minvp2n sg13_lv_nmos [finger $inv2n] bufp php avss] \
         [list minvp1n sg13_lv_nmos [finger $inv1n] outp bufp avss] \
-        [list mlatpn sg13_lv_nmos [finger $latn] bufn bufp kp] \
-        [list mlatpf sg13_lv_nmos [finger $foot] pdb kp avss] \
-        [list mpdbn sg13_lv_nmos [finger $pdinvn] pd pdb avss] \
-        [list mlatnf sg13_lv_nmos [finger $foot] pdb avss kn] \
-        [list mlatnn sg13_lv_nmos [finger $latn] bufp kn bufn] \
-        [list minvn1n sg13_lv_nmos [finger $inv1n] outn bufn avss] \
-        [list minvn2n sg13_lv_nmos [finger $inv2n] bufn phn avss]]
+        [list minvn1n sg13_lv_nmos [finger $inv1n] outn avss bufn] \
+        [list minvn2n sg13_lv_nmos [finger $inv2n] bufn avss phn]]
     lassign [row $x0 [expr {$y + 0.9}] $n $centre 1] ix1 iy1 ix2 iy2
-    set y [channel sdin [expr {$iy2 + 0.5}] {kp kn php bufp avss bufn phn pdb}]
+    set y [mirrored sdin [expr {$iy2 + 0.5}] {php bufp avss}]
     straps $pins sdin gin
-    set y [channel sdip $y {pdb php bufp avdd bufn phn}]
+    set y [mirrored sdip $y {php bufp avdd}]
     set pins {}
     set p [list [list minvp2p sg13_lv_pmos [finger $inv2p] bufp php avdd] \
         [list minvp1p sg13_lv_pmos [finger $inv1p] outp bufp avdd] \
-        [list mlatpp sg13_lv_pmos [finger $latp] bufn bufp avdd] \
-        [list mpdbp sg13_lv_pmos [finger $pdinvp] pd pdb avdd] \
-        [list mlatnp sg13_lv_pmos [finger $latp] bufp bufn avdd] \
-        [list minvn1p sg13_lv_pmos [finger $inv1p] outn bufn avdd] \
-        [list minvn2p sg13_lv_pmos [finger $inv2p] bufn phn avdd]]
+        [list minvn1p sg13_lv_pmos [finger $inv1p] outn avdd bufn] \
+        [list minvn2p sg13_lv_pmos [finger $inv2p] bufn avdd phn]]
     lassign [row $x0 [expr {$y + 0.6}] $p $centre] jx1 jy1 jx2 jy2
     tap n avdd $jx1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.3}]
     well $jx1 $jy1 [expr {$jx2 + 0.6}] [expr {$jy2 + 0.66}]
-    set y [channel gip [expr {$jy2 + 1.1}] {pd outp bufp avdd bufn outn}]
+    set y [mirrored gip [expr {$jy2 + 1.1}] {outp bufp avdd}]
     straps $pins gip sdip
 
     # put the inputs at the right edge under the stage outputs, and the other jumpers over the rows
@@ -499,8 +498,6 @@ proc converter {} {
     foreach net {avdd avss pd pbias} offset {-0.9 -0.3 0.3 0.9} {
         jumper $net [expr {$centre + $offset}] 0 $top
     }
-    jumper pdb [expr {$centre - 1.35}]
-    jumper pdb [expr {$centre + 1.35}]
     paint_tracks
     foreach net {avdd avss pd pbias inp inn php phn} {pin $net}
     puts [format "converter drawn, %.2f x %.2f um" [expr {$xinp + 0.1}] $top]

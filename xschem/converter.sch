@@ -7,8 +7,9 @@ E {}
 T {Ring to CMOS converter} -200 -520 0 0 0.6 0.6 {}
 T {comparator for php} 130 -460 0 0 0.3 0.3 {}
 T {comparator for phn} 130 95 0 0 0.3 0.3 {}
-T {60 uA, six pbias units: the comparator
-slews its output fast enough at slow} 400 -300 0 0 0.2 0.2 {}
+T {80 uA, eight pbias units: the comparator
+slews its output past the inverter at the
+ring's forced top at slow} 400 -300 0 0 0.2 0.2 {}
 T {wide for gain on the
 small ring swing} 155 -205 0 1 0.2 0.2 {}
 T {matched to minp1} 530 -165 0 0 0.2 0.2 {}
@@ -18,16 +19,16 @@ inverter threshold} 250 0 0 0 0.2 0.2 {}
 T {matched to mmirp1} 450 20 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 20 0 0 0.2 0.2 {}
 T {trips near the middle of the
-comparator swing; the keeper
-holds the pins at fast} 810 -275 0 0 0.2 0.2 {}
+comparator swing} 810 -275 0 0 0.2 0.2 {}
 T {short pull-down, light load
 on the comparator output} 810 -20 0 0 0.2 0.2 {}
 T {drives the pin buffer and
 10 fF of wire at 2 GHz} 1010 -275 0 0 0.2 0.2 {}
 T {pull-down sized for
 the pin's fall at slow} 1010 -20 0 0 0.2 0.2 {}
-T {60 uA, six pbias units: the comparator
-slews its output fast enough at slow} 400 260 0 0 0.2 0.2 {}
+T {80 uA, eight pbias units: the comparator
+slews its output past the inverter at the
+ring's forced top at slow} 400 260 0 0 0.2 0.2 {}
 T {swapped inputs} 155 355 0 1 0.2 0.2 {}
 T {matched to minn1} 530 395 0 0 0.2 0.2 {}
 T {mirror load, sets the
@@ -36,8 +37,7 @@ inverter threshold} 250 560 0 0 0.2 0.2 {}
 T {matched to mmirn1} 450 580 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 580 0 0 0.2 0.2 {}
 T {trips near the middle of the
-comparator swing; the keeper
-holds the pins at fast} 810 285 0 0 0.2 0.2 {}
+comparator swing} 810 285 0 0 0.2 0.2 {}
 T {short pull-down, light load
 on the comparator output} 810 540 0 0 0.2 0.2 {}
 T {drives the pin buffer and
@@ -156,7 +156,7 @@ C {lab_pin.sym} 260 -300 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 580 -20 0 0 {name=l4 lab=pd}
 C {lab_pin.sym} 260 260 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 580 540 0 0 {name=l6 lab=pd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=mtailp l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=mtailp l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -150 0 0 {name=minp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -150 0 1 {name=minp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -20 0 1 {name=mmirp1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -166,7 +166,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=minvp1p l=0.13u w=0.8u ng=1 m=
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=minvp1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -200 0 0 {name=minvp2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=minvp2n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=mtailn l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=mtailn l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 410 0 0 {name=minn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 410 0 1 {name=minn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 540 0 1 {name=mmirn1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -184,76 +184,3 @@ C {lab_wire.sym} 260 340 0 0 {name=w5 lab=tailn}
 C {lab_wire.sym} 380 540 0 0 {name=w6 lab=mirn}
 C {lab_wire.sym} 540 460 0 0 {name=w7 lab=outn}
 C {lab_wire.sym} 900 430 0 0 {name=w8 lab=bufn}
-T {cross-coupled keeper: the later
-comparator follows the crossing
-of outp and outn, minimum devices
-so the first inverters overpower it} 1330 -380 0 0 0.2 0.2 {}
-T {keeper, drives bufp} 1440 -230 0 0 0.2 0.2 {}
-T {keeper, drives bufn} 1440 330 0 0 0.2 0.2 {}
-T {footer: off in power-down, where both
-sides sit high; wide so that the keeper
-keeps its strength} 1440 -10 0 0 0.2 0.2 {}
-T {footer, matched to mlatpf} 1440 550 0 0 0.2 0.2 {}
-T {power-down inverter
-for the footers,
-minimum devices} 1690 110 0 0 0.2 0.2 {}
-N 1660 100 1660 130 {lab=avdd}
-N 1660 130 1660 160 {lab=avdd}
-N 1660 190 1660 210 {lab=pdb}
-N 1660 200 1700 200 {lab=pdb}
-N 1660 240 1660 270 {lab=avss}
-N 1660 270 1660 300 {lab=avss}
-N 1600 160 1620 160 {lab=pd}
-N 1600 240 1620 240 {lab=pd}
-N 1600 160 1600 240 {lab=pd}
-N 1570 200 1600 200 {lab=pd}
-N 1420 -260 1420 -230 {lab=avdd}
-N 1420 -230 1420 -200 {lab=avdd}
-N 1420 -170 1420 -90 {lab=bufp}
-N 1420 -60 1460 -60 {lab=avss}
-N 1420 0 1420 30 {lab=avss}
-N 1420 30 1420 60 {lab=avss}
-N 1350 0 1380 0 {lab=pdb}
-N 1350 -200 1350 -60 {lab=bufn}
-N 1350 -200 1380 -200 {lab=bufn}
-N 1350 -60 1380 -60 {lab=bufn}
-N 1320 -130 1350 -130 {lab=bufn}
-N 1420 -130 1480 -130 {lab=bufp}
-N 1420 300 1420 330 {lab=avdd}
-N 1420 330 1420 360 {lab=avdd}
-N 1420 390 1420 470 {lab=bufn}
-N 1420 500 1460 500 {lab=avss}
-N 1420 560 1420 590 {lab=avss}
-N 1420 590 1420 620 {lab=avss}
-N 1350 560 1380 560 {lab=pdb}
-N 1350 360 1350 500 {lab=bufp}
-N 1350 360 1380 360 {lab=bufp}
-N 1350 500 1380 500 {lab=bufp}
-N 1320 430 1350 430 {lab=bufp}
-N 1420 430 1480 430 {lab=bufn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=mlatpp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=mlatpn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 360 0 0 {name=mlatnp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=mlatnn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -260 3 0 {name=l7 lab=avdd}
-C {lab_pin.sym} 1420 60 1 0 {name=l8 lab=avss}
-C {lab_pin.sym} 1320 -130 0 0 {name=l9 lab=bufn}
-C {lab_pin.sym} 1480 -130 0 1 {name=l10 lab=bufp}
-C {lab_pin.sym} 1420 300 3 0 {name=l11 lab=avdd}
-C {lab_pin.sym} 1420 620 1 0 {name=l12 lab=avss}
-C {lab_pin.sym} 1320 430 0 0 {name=l13 lab=bufp}
-C {lab_pin.sym} 1480 430 0 1 {name=l14 lab=bufn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=mlatpf l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 560 0 0 {name=mlatnf l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -60 0 1 {name=l15 lab=avss}
-C {lab_pin.sym} 1460 500 0 1 {name=l16 lab=avss}
-C {lab_pin.sym} 1350 0 0 0 {name=l17 lab=pdb}
-C {lab_pin.sym} 1350 560 0 0 {name=l18 lab=pdb}
-C {lab_wire.sym} 1420 -30 0 1 {name=w9 lab=kp}
-C {lab_wire.sym} 1420 530 0 1 {name=w10 lab=kn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 160 0 0 {name=mpdbp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 240 0 0 {name=mpdbn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 100 3 0 {name=l19 lab=avdd}
-C {lab_pin.sym} 1660 300 1 0 {name=l20 lab=avss}
-C {lab_pin.sym} 1570 200 0 0 {name=l21 lab=pd}
-C {lab_pin.sym} 1700 200 0 1 {name=l22 lab=pdb}

@@ -10,12 +10,12 @@ T {passes nflat
 while powered} -90 205 0 0 0.2 0.2 {}
 T {grounds the tail gates
 in power-down} 90 370 0 0 0.2 0.2 {}
-T {78 uA at typical, long for output
+T {86 uA at typical, long for output
 resistance at the low drain level;
-1.60 times the first cut for the
-drawn ring's wiring} 330 345 0 0 0.2 0.2 {}
+1.79 times the first cut for the
+drawn ring's wiring and wider loads} 330 345 0 0 0.2 0.2 {}
 T {matches mntailp} 670 375 0 1 0.2 0.2 {}
-T {2.1 kohm, full steering at 0.3 V
+T {1.9 kohm, full steering at 0.3 V
 with the larger tails} 440 150 0 0 0.2 0.2 {}
 T {weak inversion so the sources
 stay near 0.2 V at ss} 275 -65 0 1 0.2 0.2 {}
@@ -27,7 +27,7 @@ its drain follows avdd} 1180 60 0 0 0.2 0.2 {}
 T {gate on vcm, not on fp or fn, so the
 floor stays put and the transfer
 stays monotonic at the low end} 1180 170 0 0 0.2 0.2 {}
-T {12 uA, 0.15 of one tail,
+T {14 uA, 0.15 of one tail,
 same density as the tails} 1180 290 0 0 0.2 0.2 {}
 N -500 -320 680 -320 {lab=avdd}
 N -500 440 1100 440 {lab=avss}
@@ -107,14 +107,14 @@ C {lab_pin.sym} -440 100 0 1 {name=l10 lab=vcm}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 280 0 0 {name=xpdinvert VDD=avdd VSS=avss prefix=sg13g2_}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 330 0 0 {name=mnpass l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 330 0 0 {name=mnclamp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=mntailp l=2u w=23.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 1 {name=mntailn l=2u w=23.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 520 120 3 0 {name=rdegen w=1.6u l=13u model=rppd body=avss spiceprefix=X b=0 m=1 value=2.14k}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=mnpairp l=0.5u w=65u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 1 {name=mnpairn l=0.5u w=65u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 1 {name=mpload l=1u w=31.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=mnfloorcas l=0.5u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 300 0 0 {name=mnfloor l=2u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=mntailp l=2u w=26.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 1 {name=mntailn l=2u w=26.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 120 3 0 {name=rdegen w=1.6u l=11.5u model=rppd body=avss spiceprefix=X b=0 m=1 value=1.89k}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=mnpairp l=0.5u w=73.5u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 1 {name=mnpairn l=0.5u w=73.5u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 1 {name=mpload l=1u w=25u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=mnfloorcas l=0.5u w=10.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 300 0 0 {name=mnfloor l=2u w=3.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} -190 280 0 0 {name=w1 lab=pdb}
 C {lab_wire.sym} 460 120 0 0 {name=w2 lab=sourcep}
 C {lab_wire.sym} 552 120 0 1 {name=w3 lab=sourcen}

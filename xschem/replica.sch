@@ -125,12 +125,12 @@ C {lab_pin.sym} 1360 0 0 1 {name=l9 lab=pd}
 C {lab_pin.sym} 1300 60 0 1 {name=l10 lab=avss}
 C {lab_pin.sym} 780 100 0 1 {name=l11 lab=avss}
 C {lab_pin.sym} 980 100 0 0 {name=l12 lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 1 {name=mdiode l=1u w=17.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=mtail l=1u w=12.25u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=mon l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 1 {name=moff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 100 0 0 {name=mdiodeload l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 100 0 1 {name=msourceload l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 1 {name=mdiode l=1u w=25u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=mtail l=1u w=17.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=mon l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 1 {name=moff l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 100 0 0 {name=mdiodeload l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 100 0 1 {name=msourceload l=0.3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 250 0 0 {name=mamptail l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=mampsense l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 1 {name=mampref l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

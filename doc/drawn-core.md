@@ -32,7 +32,7 @@ no gate track.
 | Cell | Rows, bottom to top |
 |---|---|
 | stage | loads as Sn Dn Dp Sp Sp Dp Dn Sn, the input pair as A B B A in the tail's well with its gates below, the tail as one 14-finger device |
-| converter | both input pairs as A B B A (each in its own tail's well, gates below), mirror loads as A B B A with the power-down pulls, the tails, and a block of the four inverters and the keeper's two inverters between them, with the pulldowns' drains facing the pullups' drains; the keeper's two footers sit either side of the power-down inverter at the block's centre, pdb has a jumper on each side, and each channel of the block lists its tracks in mirror pairs (php, bufp, shared net, bufn, phn) |
+| converter | both input pairs as A B B A (each in its own tail's well, gates below), mirror loads as A B B A with the power-down pulls, the tails, and a block of the four inverters with the pulldowns' drains facing the pullups' drains; the phn half of the block is the mirror image of the php half, and in each of its channels a php-side net and its phn-side image share one track, one on each half, so that mirrored nets get straps of the same length |
 | replica | loads and the nbn amplifier (its pair as A B B A), the replica pair, the pctl diode split on both sides of the tail, the nbn mirror and the power-down switches |
 
 The stage's loads and pair end where the tail row ends, so the output tracks run only a short way to the output
