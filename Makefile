@@ -95,12 +95,13 @@ crossings: netlists layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/run.log 2>&1; \
 	    status=$$?; cat build/crossings/run.log; exit $$status
 
-# the whole loop from release on transistors and the model's lock at the two crossings where the ring is slowest for
-# its control current (1.08 V, 100 C), outside CI: about an hour and a half of CPU per crossing
+# the whole loop from release on transistors (500 ns with the model beside it, and 1.7 us alone) and the model's lock
+# at the two crossings where the ring is slowest for its control current (1.08 V, 100 C), outside CI: about five
+# hours of CPU per crossing
 HOT_CROSSINGS := ss_1p08V_100C,tt_1p08V_100C
 
 .PHONY: crossing-lock
 crossing-lock: netlists layout
 	@mkdir -p build/crossings
-	signoff sim bench/crossings.toml release model --corner $(HOT_CROSSINGS) --out build/crossings/lock > build/crossings/lock.log 2>&1; \
+	signoff sim bench/crossings.toml release model longrelease --corner $(HOT_CROSSINGS) --out build/crossings/lock > build/crossings/lock.log 2>&1; \
 	    status=$$?; cat build/crossings/lock.log; exit $$status

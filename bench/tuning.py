@@ -21,11 +21,12 @@ POINTS = [("centre", "fp - fn at 0 V", "upper", 50), ("highest", f"fp - fn at {S
           ("fmax", "the filter forced high", "upper", 260), ("fmin", "the filter forced low", "lower", 60),
           ("lowest", f"fp - fn at {-SWEEP_V} V", "lower", 240)]
 # upper: fp = fn until 60 ns, +0.3 V for 110 ns, then forced high; lower: forced low until 110 ns (4 periods of
-# the lowest end, 111 MHz at fast, fit after 60 ns), then -0.3 V
+# the lowest end, 111 MHz at fast, fit after 60 ns), then -0.3 V, whose 5 rising edges from 240 ns fit down to 100 MHz
+# (130 MHz at ff with wcs passives, 1.32 V, 100 C)
 STEP_NS = 60
 FORCE_HIGH_NS = 170
 OPEN_NS = 110
-STOP_NS = {"upper": 270, "lower": 270}
+STOP_NS = {"upper": 270, "lower": 290}
 
 
 def step(at_ns, before, after):

@@ -129,6 +129,11 @@ Second review
        model_agreement is measured there at every corner and is still missed (58.3, 149.3 and 33.5 MHz at typical,
        slow and fast in the local CI runs of 2026-12-25, commits 52e1c28 and 29d9fef), because the oscillator's wake-up sets the
        first 100 ns after the loop closes; it stays on the open list (doc/attempts.md).
+   * - S3
+     - At ss, 1.08 V, 100 C the ring's forced top was 770 MHz.
+     - serious
+     - Wider stage and replica devices, converters on 80 uA tails without keeper, OTA 1.13 times larger.
+     - hot_top at ss and tt, 1.08 V, 100 C.
 
 Corner-closing review
 ---------------------

@@ -113,6 +113,7 @@ kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages come from `requireme
 | `make netlists` | Netlists each leaf's drawn xschem schematic into `build/xschem/`. |
 | `make flow` | Places and routes the test controller with the stock OpenROAD flow and times it at slow and fast (`flow/run.py`). |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI (`bench/crossings.toml`). |
+| `make crossing-lock` | Runs the whole loop from release on transistors and the model at ss and tt, 1.08 V, 100 C, where the ring is slowest for its control current, outside CI (`bench/crossings.toml`, row hot_lock). |
 
 `signoff` is a tool the project needs; it is installed on the machine and is never edited here. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`,
@@ -126,10 +127,10 @@ which CI prints before each run.
 | chargepump | Differential pump, Icp 25 uA copied from nflat, cascoded sinks trimmed by cmctl, off branches steered to a dummy node | about 130 uA |
 | filter | fp, R/2, C1, R/2, fn with C2 from each side to avss (6 kohm, 20 pF, 2 pF); a follower-leg vcm buffer on during init only; force switches | buffer 150 uA during init |
 | cmfb | Two degenerated gate-sensing pairs against vcm, driving the pump's sink trim | 25 uA |
-| ota | Degenerated NMOS pair with long split tails copied from nflat (about 78 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 170 uA |
-| replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 50 uA |
-| stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 120 uA each |
-| converter | Two PMOS comparators (60 uA tails) with swapped inputs and NMOS mirror loads, each with two inverters, and a cross-coupled keeper between the two first inverters whose pull-downs return through footers that power-down turns off | about 120 uA of tail each, plus switching |
+| ota | Degenerated NMOS pair with long split tails copied from nflat (about 86 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 190 uA |
+| replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 80 uA |
+| stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 145 uA each |
+| converter | Two PMOS comparators (80 uA tails) with swapped inputs and NMOS mirror loads, each with two inverters, the php and phn sides drawn as mirror images | about 160 uA of tail each, plus switching |
 | pfd | Two sg13g2_dfrbp_1 with D high, reset by NOR(AND(up, dn), rst) in one sg13g2_a21oi_1 | |
 | divider | Three sg13g2_dfrbp_1 ripple toggles, divide by 8 | |
 | sequencer | Clock gate on ref enabled by pd low, two-flop synchroniser, six-cycle init, rst released with init | |

@@ -89,20 +89,19 @@ In a scratch run the tail current rose 0.26% for the 30 mV step, about 70 MHz/V,
 from the tails' output resistance and the rest from the swing.
 
 The supply bench's second ring (the extracted core with an ideal control current, beside the oscillator on the same
-avdd) gave, after the redraw for less wire and the converter and bias of 2026-12-24 (`signoff sim
-signoff/azolock.toml supply` at each corner, 2026-12-24; these are measurements of the changed design, not attempts
-aimed at this row):
+avdd) gave, with the wider stage and the converters on 80 uA tails of 2026-12-26 (`signoff sim signoff/azolock.toml
+supply` at each corner, 2026-12-26; these are measurements of the changed design, not attempts aimed at this row):
 
 | Figure | typ | slow | fast | Limit |
 |---|---|---|---|---|
-| ring, MHz/V | 78.8 | 432.7 | 63.9 | 80 |
-| bias to ictl, MHz/V | 52.7 | 60.5 | 47.8 | 40 |
-| oscillator, MHz/V | 128.9 | 527.9 | 97.3 | |
-| oscillator at fp = fn, MHz | 806.6 | 871.0 | 727.9 | |
+| ring, MHz/V | 49.7 | 54.2 | 62.6 | 80 |
+| bias to ictl, MHz/V | 58.3 | 96.0 | 53.5 | 40 |
+| oscillator, MHz/V | 103.3 | 150.3 | 98.3 | |
+| oscillator at fp = fn, MHz | 797.2 | 882.3 | 705.3 | |
 
-At slow fp = fn puts the ring at 871 MHz, within 20% of its top (about 1.06 GHz, where its tail runs out of headroom),
-so avdd reaches the tail current directly; the architecture's headroom item asks that 800 MHz be at most 60% of the
-top at slow, which the extracted core does not meet yet.
+The ring's share is met at the three corners; the control current's share (bias to ictl) is not, and that item stays
+open (supply_budget). At slow 800 MHz is 64% of the ring's forced top (1242 MHz), against the architecture's at most
+60%.
 
 ## Converter top rate
 

@@ -1,8 +1,59 @@
 # Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`
+The corners pair typical transistors with 1.2 V and 25 C, slow with 1.08 V and 0 C, and fast with 1.32 V and 100 C.
+The crossings in `bench/crossings.toml` add the other ends of the supply and temperature ranges: ss at 1.32 V and 0 C,
+ff at 1.08 V and 100 C, ss and tt at 1.08 V and 100 C (where the ring is slowest for its control current), and the
+passives against the transistors (mos ff with res and cap wcs at 1.32 V and 100 C, mos ss with res and cap bcs at
+1.08 V and 0 C). Each crossing takes its nearest corner's passives unless named.
+
+## Tuning at every crossing
+
+The tuning bench on the extracted ring core (`signoff sim bench/crossings.toml tuning`, 2026-12-26, on the ring,
+converters and OTA of 2026-12-26; ff with wcs passives from the rerun with the lower run's end at 290 ns,
+`failures/tuning-bench-lowest-window.md`). hot_top is the project's own row on the forced top at the two hot
+1.08 V crossings, at least 880 MHz.
+
+| Conditions | Forced low | fp = fn | Forced high | Monotonic |
+|---|---|---|---|---|
+| typ_1p20V_25C | 109.3 | 795.0 | 1350.2 | 1 |
+| slow_1p08V_0C | 126.1 | 878.9 | 1241.9 | 1 |
+| fast_1p32V_100C | 111.7 | 703.7 | 1223.9 | 1 |
+| ss, 1.08 V, 100 C | 85.2 | 645.8 | 905.2 | 1 |
+| tt, 1.08 V, 100 C | 103.1 | 658.0 | 1021.0 | 1 |
+| ss, 1.32 V, 0 C | 130.4 | 900.2 | 1514.1 | 1 |
+| ff, 1.08 V, 100 C | 111.7 | 679.0 | 1110.9 | 1 |
+| ff, wcs passives, 1.32 V, 100 C | 85.7 | 596.6 | 1073.5 | 1 |
+| ss, bcs passives, 1.08 V, 0 C | 134.0 | 950.5 | 1188.3 | 1 |
+
+Frequencies in MHz. hot_top is met at both hot crossings (905.2 and 1021.0 MHz). The specification's tuning_high
+(1000 MHz) is judged at the three corners and met there; at ss, 1.08 V, 100 C the forced top is 905 MHz, below it.
+tuning_low is met everywhere.
+
+## Lock at the hot low-supply crossings
+
+`make crossing-lock` (2026-12-26 and 27): the release bench (whole macro on the extracted ring core from pd release
+with every filter node at 0 V, 500 ns, and the model from rst's fall), the model bench (3 us from release) and the
+long release bench (the same macro run to 1.7 us alone, row hot_lock).
+
+| Figure | ss, 1.08 V, 100 C | tt, 1.08 V, 100 C |
+|---|---|---|
+| release: reference-period error from 400 to 500 ns (%) | 3.88 | 2.23 |
+| release: model_error_mhz | 120.3 | 122.4 |
+| model: lock_us | 0.9025 | 0.4525 |
+| model: loop_pm_deg | 52.6 | 50.2 |
+| long release: lock_us (hot_lock, at most 1.5) | still running | still running |
+
+At 500 ns the loop is still settling at both: at ss, 1.08 V, 100 C the reference-period frequency passes 800 MHz
+between 292 and 322 ns after release and stands at 828 to 831 MHz from 380 to 500 ns, and at tt, 1.08 V, 100 C it
+peaks at 837 MHz near 300 ns and falls to 805 MHz by 472 ns. release_lock and release_lock_corners judge the three
+corners only; at these two crossings hot_lock judges lock on transistors.
+
+## Block benches at the crossings (design of 2026-12-24)
+
+Each block's shortest bench was run once at the first four crossings, outside CI, by `make crossings`
 (`signoff sim bench/crossings.toml ... --samples 0` in the working tree of 2026-12-24, on the converter with the keeper's
-footers). The corners are ss at 1.32 V and 0 C, ff at 1.08 V and 100 C (passives as at the nearest corner), and the
+footers). These figures are of the design before the ring, converter and OTA change of 2026-12-26 and were not run again
+on it; the tuning and lock figures above are of the design of 2026-12-26. The corners are ss at 1.32 V and 0 C, ff at 1.08 V and 100 C (passives as at the nearest corner), and the
 passives against the transistors: mos ff with res and cap wcs at 1.32 V and 100 C, and mos ss with res and cap bcs at
 1.08 V and 0 C. The phase, startup and headroom benches instantiate the ring, so their figures are from the extracted
 core; the other benches judge schematic leaves. The divider and sequencer decks drive only dvdd, so signoff sim does not

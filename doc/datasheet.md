@@ -72,6 +72,31 @@ The macro is characterised at three corners, with avdd and dvdd equal at each on
 | slow_1p08V_0C | ss | wcs | 1.08 V | 0 C |
 | fast_1p32V_100C | ff | bcs | 1.32 V | 100 C |
 
+## Tuning range
+
+The tuning bench runs the bias block, the OTA and the extracted ring core with fp and fn driven, and counts ph0 at
+mid-rail with the filter forced low, at fp minus fn of -0.3, 0 and +0.3 V, and forced high. The specification's rows
+tuning_low (at most 600 MHz at the bottom) and tuning_high (at least 1000 MHz at the top) are judged at the three
+corners. The same bench was also run at the crossings of the supply and temperature ranges (`signoff sim
+bench/crossings.toml tuning`, 2026-12-26, extracted ring core), and the table gives both.
+
+| Conditions | Forced low (MHz) | fp = fn (MHz) | Forced high (MHz) |
+|---|---|---|---|
+| typ_1p20V_25C | 109.3 | 795.0 | 1350.0 |
+| slow_1p08V_0C | 126.1 | 878.9 | 1241.9 |
+| fast_1p32V_100C | 111.7 | 703.7 | 1223.9 |
+| ss, wcs passives, 1.08 V, 100 C (worst top) | 85.2 | 645.8 | 905.2 |
+| tt, typical passives, 1.08 V, 100 C | 103.1 | 658.0 | 1021.0 |
+| ss, wcs passives, 1.32 V, 0 C | 130.4 | 900.2 | 1514.1 |
+| ff, bcs passives, 1.08 V, 100 C | 111.7 | 679.0 | 1110.9 |
+| ff, wcs passives, 1.32 V, 100 C | 85.7 | 596.6 | 1073.5 |
+| ss, bcs passives, 1.08 V, 0 C (worst bottom) | 134.0 | 950.5 | 1188.3 |
+
+The tuning is monotonic at every one of them. The worst top is at slow transistors, 1.08 V and 100 C, where the ring
+is slowest for its control current: 905 MHz clears 800 MHz by 13%, and the model, with its parameters measured there,
+locks in 0.90 us (`make crossing-lock`, 2026-12-26). It is below the 1000 MHz of tuning_high, which is judged at the
+three corners and met there.
+
 ## Power-down and wake-up
 
 While pd is asserted, every bias current in the macro is off, the reference stops at the clock gate, and rst is held
