@@ -41,12 +41,14 @@ long release bench (the same macro run to 1.7 us alone, row hot_lock).
 | release: model_error_mhz | 120.3 | 122.4 |
 | model: lock_us | 0.9025 | 0.4525 |
 | model: loop_pm_deg | 52.6 | 50.2 |
-| long release: lock_us (hot_lock, at most 1.5) | still running | still running |
+| long release: lock_us (hot_lock, at most 1.5) | not measured | not measured |
 
 At 500 ns the loop is still settling at both: at ss, 1.08 V, 100 C the reference-period frequency passes 800 MHz
 between 292 and 322 ns after release and stands at 828 to 831 MHz from 380 to 500 ns, and at tt, 1.08 V, 100 C it
 peaks at 837 MHz near 300 ns and falls to 805 MHz by 472 ns. release_lock and release_lock_corners judge the three
-corners only; at these two crossings hot_lock judges lock on transistors.
+corners only; at these two crossings hot_lock judges lock on transistors. Its first runs (2026-12-27) were stopped
+after 131 and 110 CPU minutes, before the end of their 1.7 us, to give the CI run the machine, so hot_lock is not
+measured yet and stays on the open list.
 
 ## Block benches at the crossings (design of 2026-12-24)
 

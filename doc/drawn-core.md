@@ -71,42 +71,31 @@ closes uncrossed. LVS reports stage 0's pair wired to outp5 and outn5 the wrong 
 
 ## Results
 
-The figures below come from `signoff run signoff/ring.toml --only drc,lvs,pex` and from `signoff sim signoff/ring.toml
-phase` at each corner, all on the extracted core of commit "Print the drawn widths with the outp riser". The wiring
-per net is the sum of the capacitors that touch it in `build/extracted/ring.spice`.
+Every figure below comes from the drawn core's `signoff run signoff/ring.toml` in the local `.ci/run` of commit
+9c875e7 (2026-12-27), which ended in SIGNOFF PASS, on the stage, replica and converter of 2026-12-26
+(`failures/ring-hot-low-supply-top.md`). The wiring per net is the sum of the capacitors that touch it in that run's
+extraction, `build/signoff/ring/netlists/ring.spice`. core_phase_spacing's limit is 2 degrees.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
 | LVS, Magic and netgen | match |
-| Wiring (ring.wiring_fF) | 1610 fF in all |
-| Stage output, all wiring | 17.2 to 18.0 fF |
-| Stage outp to outn | 3.9 to 4.1 fF |
-| Stage output to avss | 7.7 to 8.6 fF |
-| Converter tailp, tailn | 15.9 fF, 13.1 fF |
-| Converter outp, outn | 10.8 fF, 10.9 fF |
-| Phase pin (ph0 to ph5, ph6 to ph11) | 3.5 fF, 3.9 fF |
-| core_phase_spacing at typ_1p20V_25C | 0.82 degrees at 799.1 MHz, 84.1 uA (met, limit 2); 1.38 degrees at 799.2 MHz, 88.6 uA with the converter of 2026-12-24 |
-| core_phase_spacing at slow_1p08V_0C | 9.97 degrees at 798.7 MHz, 76.6 uA (missed); 1.73 degrees at 798.2 MHz, 76.6 uA (met) with the converters' 0.6 um first pull-up; 1.29 degrees at 798.9 MHz, 80.5 uA with the converter of 2026-12-24 |
-| core_phase_spacing at fast_1p32V_100C | 0.66 degrees at 799.7 MHz, 88.5 uA (met); 0.98 degrees at 799.8 MHz, 92.0 uA with the converter of 2026-12-24 |
+| Wiring, all extracted capacitors | 1709 fF |
+| Stage output, all wiring | 18.7 to 19.5 fF |
+| Stage outp to outn | 4.0 to 4.2 fF |
+| Stage output to avss | 8.0 to 9.0 fF |
+| Converter tailp, tailn | 17.8 fF, 15.1 fF |
+| Converter outp, outn | 10.7 fF, 10.2 fF |
+| Converter bufp, bufn (first inverters' outputs) | 6.2 fF, 6.9 fF |
+| Phase pin (ph0 to ph5, ph6 to ph11) | 3.3 fF, 3.4 fF |
+| core_phase_spacing at typ_1p20V_25C | 0.65 degrees at 799.6 MHz, 102.8 uA (met) |
+| core_phase_spacing at slow_1p08V_0C | 1.59 degrees at 799.4 MHz, 92.2 uA (met) |
+| core_phase_spacing at fast_1p32V_100C | 0.62 degrees at 799.9 MHz, 108.4 uA (met) |
 
-Before the redraw the same runs gave 2.38, 7.21 and 3.38 degrees at 122.9, 141.9 and 128.0 uA. The slow corner is
-now worse although it needs about half the current (see `failures/core-slow-spacing.md`).
+On the core of 2026-12-24, before the stage was widened, extracting the stage and the converter on their own in Magic
+split the 17.2 fF on outp0 into about 8.7 fF in its own stage (about 6 fF of it in the load and pair rows themselves),
+2.9 fF in the next stage's inputs, 4.6 fF in the converter's inputs and 1 fF in the hop and the links between the
+cells. The goal of 12 fF per output and 2 fF between outp and outn is not reached.
 
-Extracting the stage and the converter on their own in Magic splits the 17.2 fF on outp0 into about 8.7 fF in its
-own stage (about 6 fF of it in the load and pair rows themselves), 2.9 fF in the next stage's inputs, 4.6 fF in the
-converter's inputs and 1 fF in the hop and the links between the cells. The goal of 12 fF per output and 2 fF between
-outp and outn is not reached.
-
-With an ideal control current the extracted ring runs as follows. The stage outputs are counted, because above about
-950 MHz at slow the first converters no longer followed (see `failures/converter-top-frequency.md`; the converter of
-2026-12-24 follows the ring to its top at every corner).
-
-| Control current | ss, 1.08 V, 0 C | tt, 1.2 V, 25 C |
-|---|---|---|
-| 60 uA | 648 MHz | 583 MHz |
-| 80 uA | 826 MHz | |
-| 100 uA | 956 MHz | 926 MHz |
-| 140 uA | 1079 MHz | 1202 MHz |
-| 180 uA | 1115 MHz | |
-| 200 uA | | 1436 MHz |
+The ring's frequency against its control current at ss, 1.08 V, 100 C, where it is slowest, is in
+`failures/ring-hot-low-supply-top.md`; its tuning range at every corner and crossing is in `crossings.md`.
