@@ -12,11 +12,11 @@ import sys
 from pathlib import Path
 
 import loopmodel
+import model
 import release
 
 measure = loopmodel.measure
 STOP_NS = 1720
-BAND_PCT = 0.5
 ZERO_START = (".ic v(xdut.xcore.fp)=0 v(xdut.xcore.fn)=0 v(xdut.xcore.xfilter.platep)=0 "
               "v(xdut.xcore.xfilter.platen)=0\n")
 # force_lo leaves fp and its plate at avss, fn and its plate at avdd
@@ -50,15 +50,8 @@ def main():
           f"and ph0 at {state['mhz']:.1f} MHz", flush=True)
     periods = measure.period_frequencies(measure.edges(table, "ph0"), measure.edges(table, "ref"), falls[0],
                                          table["time"][-1])
-    outside = [begin for begin, frequency in periods
-               if abs(frequency - measure.TARGET_HZ) / measure.TARGET_HZ * 100 > BAND_PCT]
-    if outside and outside[-1] == periods[-1][0]:
-        # still outside the band in the last reference period: no lock within the run
-        lock = table["time"][-1]
-        print("forcedrelease: the last reference period of the run is outside the band", flush=True)
-    else:
-        later = [begin for begin, _ in periods if not outside or begin > outside[-1]]
-        lock = later[0]
+    # the model bench's rule: lock from the end of the last reference period outside the band, counted from rst's fall
+    lock = falls[0] + model.lock_time(periods, falls[0], table["time"][-1])
     print(f"lock_us = {(lock - start) * 1e6:.6g}")
     print(f"end_error_pct = {measure.worst_error_pct(periods[-20:]):.6g}")
 

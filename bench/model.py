@@ -24,7 +24,7 @@ def lock_time(frequencies, release, stop):
         if abs(frequency - loopmodel.measure.TARGET_HZ) > BAND * loopmodel.measure.TARGET_HZ:
             settled = start + loopmodel.REF_PERIOD
     if settled >= stop - loopmodel.REF_PERIOD:
-        raise loopmodel.BenchError("the model does not lock before the end of its run")
+        raise loopmodel.BenchError("the loop does not lock before the end of its run")
     return settled - release
 
 
