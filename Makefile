@@ -100,6 +100,14 @@ crossings: netlists layout
 # hours of CPU per crossing
 HOT_CROSSINGS := ss_1p08V_100C,tt_1p08V_100C
 
+# the end of the datasheet's test procedure on the whole macro at slow: force_lo, a pd cycle, then 1.7 us from release,
+# outside CI: about three hours of CPU
+.PHONY: forced-lock
+forced-lock: netlists layout
+	@mkdir -p build/forced
+	signoff sim bench/forced.toml forcedrelease --corner slow_1p08V_0C --out build/forced/lock > build/forced/lock.log 2>&1; \
+	    status=$$?; cat build/forced/lock.log; exit $$status
+
 .PHONY: crossing-lock
 crossing-lock: netlists layout
 	@mkdir -p build/crossings

@@ -26,7 +26,9 @@ Rdnb lowsource dnb 1k
 Lbreak cmout cmin 1G
 Cinject cmin injection 1
 Vinject injection 0 dc 0 ac 1
-Ldifferential fp fn 1G
+* hold fp to fn for the operating point through a resistor, which the common mode does not see (a 1 GH inductor
+* here stopped the transient at its first step beside the pre-charge's equalising switches)
+Rdifferential fp fn 1k
 xpump avdd 0 pd up upb dn dnb cmin nbias pbias fp fn chargepump
 xfilter avdd 0 pd init initb forcehigh forcelow vcm nbias fp fn filter
 xcmfb avdd 0 pd fp fn vcm nbias cmout cmfb

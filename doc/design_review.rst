@@ -134,6 +134,11 @@ Second review
      - serious
      - Wider stage and replica devices, converters on 80 uA tails without keeper, OTA 1.13 times larger.
      - hot_top at ss and tt, 1.08 V, 100 C.
+   * - S4
+     - After a forced run the pre-charge left fp and fn 0.9 V apart.
+     - serious
+     - Equalising switches join fp with fn and the plates during init.
+     - precharge_forced, init bench from both forced states.
 
 Corner-closing review
 ---------------------

@@ -46,6 +46,16 @@ T {C2, 2 pF} 2828 55 0 0 0.2 0.2 {}
 T {fn to avdd} 2690 -160 0 1 0.2 0.2 {}
 T {fn to avss} 2690 220 0 1 0.2 0.2 {}
 T {gate drive for the pmos} 2940 -250 0 1 0.2 0.2 {}
+T {equalise fp with fn during init: after a
+forced run the legs alone leave them 0.9 V apart} 1180 330 0 0 0.2 0.2 {}
+T {conducts near avss; 0.2 um
+for low leakage when off} 1180 510 0 0 0.2 0.2 {}
+T {conducts near
+avdd} 1420 510 0 0 0.2 0.2 {}
+T {equalise the plates: C1 holds most of the
+forced charge, so this gate is 7.5 times wider} 1780 330 0 0 0.2 0.2 {}
+T {drive for the
+pmos switches} 760 510 0 0 0.2 0.2 {}
 N -300 -320 2700 -320 {lab=avdd}
 N -300 580 580 580 {lab=avss}
 N -300 380 -160 380 {lab=pd}
@@ -156,6 +166,24 @@ N 2700 180 2700 210 {lab=avss}
 N 2700 0 2820 0 {lab=fn}
 N 2820 0 2900 0 {lab=fn}
 N 2820 60 2820 80 {lab=avss}
+N 800 440 820 440 {lab=enable}
+N 900 440 920 440 {lab=enableb}
+N 1220 440 1240 440 {lab=enable}
+N 1280 390 1280 410 {lab=fp}
+N 1280 470 1280 490 {lab=fn}
+N 1280 440 1300 440 {lab=avss}
+N 1420 440 1440 440 {lab=enableb}
+N 1480 390 1480 410 {lab=fp}
+N 1480 470 1480 490 {lab=fn}
+N 1480 440 1500 440 {lab=avdd}
+N 1820 440 1840 440 {lab=enable}
+N 1880 390 1880 410 {lab=platep}
+N 1880 470 1880 490 {lab=platen}
+N 1880 440 1900 440 {lab=avss}
+N 2020 440 2040 440 {lab=enableb}
+N 2080 390 2080 410 {lab=platep}
+N 2080 470 2080 490 {lab=platen}
+N 2080 440 2100 440 {lab=avdd}
 C {iopin.sym} -300 -320 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -300 580 0 1 {name=p2 lab=avss}
 C {ipin.sym} -300 380 0 0 {name=p3 lab=pd}
@@ -226,3 +254,26 @@ C {lab_wire.sym} 580 430 0 0 {name=w4 lab=foot}
 C {lab_wire.sym} 580 40 0 0 {name=w5 lab=vcmdrain}
 C {lab_wire.sym} 970 -200 0 0 {name=w6 lab=force_hib}
 C {lab_wire.sym} 2750 -200 0 1 {name=w7 lab=force_lob}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 860 440 0 0 {name=xenableb VDD=avdd VSS=avss prefix=sg13g2_}
+C {lab_pin.sym} 800 440 0 0 {name=l26 lab=enable}
+C {lab_pin.sym} 920 440 0 1 {name=l27 lab=enableb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=mneqnodes l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 440 0 0 {name=l28 lab=enable}
+C {lab_pin.sym} 1280 390 0 1 {name=l29 lab=fp}
+C {lab_pin.sym} 1280 490 0 1 {name=l30 lab=fn}
+C {lab_pin.sym} 1300 440 0 1 {name=l31 lab=avss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 440 0 0 {name=mpeqnodes l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 440 0 0 {name=l32 lab=enableb}
+C {lab_pin.sym} 1480 390 0 1 {name=l33 lab=fp}
+C {lab_pin.sym} 1480 490 0 1 {name=l34 lab=fn}
+C {lab_pin.sym} 1500 440 0 1 {name=l35 lab=avdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 440 0 0 {name=mneqplates l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 440 0 0 {name=l36 lab=enable}
+C {lab_pin.sym} 1880 390 0 1 {name=l37 lab=platep}
+C {lab_pin.sym} 1880 490 0 1 {name=l38 lab=platen}
+C {lab_pin.sym} 1900 440 0 1 {name=l39 lab=avss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 440 0 0 {name=mpeqplates l=0.2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 440 0 0 {name=l40 lab=enableb}
+C {lab_pin.sym} 2080 390 0 1 {name=l41 lab=platep}
+C {lab_pin.sym} 2080 490 0 1 {name=l42 lab=platen}
+C {lab_pin.sym} 2100 440 0 1 {name=l43 lab=avdd}

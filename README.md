@@ -114,6 +114,7 @@ kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages come from `requireme
 | `make netlists` | Netlists each leaf's drawn xschem schematic into `build/xschem/`. |
 | `make flow` | Places and routes the test controller with the stock OpenROAD flow and times it at slow and fast (`flow/run.py`). |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI (`bench/crossings.toml`). |
+| `make forced-lock` | Runs the end of the datasheet's test procedure on the whole macro at slow (the filter as force_lo leaves it, then pd release and 1.7 us), outside CI (`bench/forced.toml`, row forced_lock). |
 | `make crossing-lock` | Runs the whole loop from release on transistors and the model at ss and tt, 1.08 V, 100 C, where the ring is slowest for its control current, outside CI (`bench/crossings.toml`, row hot_lock). |
 
 `signoff` is a tool the project needs; it is installed on the machine and is never edited here. Only a last line of
@@ -126,7 +127,7 @@ which CI prints before each run.
 |---|---|---|
 | bias | Constant-gm core with a start-up leg that stays on until the core is near half its current, nbias and pbias mirrors, a temperature-flat current (constant-gm plus a Vgs/R share) that sets vcm (0.60 V) and vsw (0.50 V) in rppd and is mirrored out as nflat (about 11 uA); pbias is a four-unit diode fed with four copies of nflat (40 uA), for the converters' tails | |
 | chargepump | Differential pump, Icp 25 uA copied from nflat, cascoded sinks trimmed by cmctl, off branches steered to a dummy node | about 130 uA |
-| filter | fp, R/2, C1, R/2, fn with C2 from each side to avss (6 kohm, 20 pF, 2 pF); a follower-leg vcm buffer on during init only; force switches | buffer 150 uA during init |
+| filter | fp, R/2, C1, R/2, fn with C2 from each side to avss (6 kohm, 20 pF, 2 pF); a follower-leg vcm buffer and two equalising switches (fp to fn, plate to plate) on during init only; force switches | buffer 150 uA during init |
 | cmfb | Two degenerated gate-sensing pairs against vcm, driving the pump's sink trim | 25 uA |
 | ota | Degenerated NMOS pair with long split tails copied from nflat (about 86 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 190 uA |
 | replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 80 uA |

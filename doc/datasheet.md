@@ -103,10 +103,12 @@ While pd is asserted, every bias current in the macro is off, the reference stop
 high. The power-down current is judged at the fast corner with ref toggling at 100 MHz.
 
 When pd falls, the sequencer synchronises it to the gated reference with two flops. On the second rising edge of ref,
-init rises and a buffer of vcm (0.60 V) pre-charges fp, fn and both plates of the floating filter capacitor, so the
-loop starts with fp equal to fn near the centre of its range. The buffer is on during init only. Six reference cycles
-later, on the eighth rising edge of ref after pd falls, init and rst fall together and the PFD and divider start.
-With a 100 MHz reference this is 70 to 80 ns after release, depending on where pd falls within a reference period.
+init rises and a buffer of vcm (0.60 V) pre-charges fp, fn and both plates of the floating filter capacitor, while two
+switches join fp with fn and one plate with the other, so the loop starts with fp equal to fn near the centre of its
+range whatever the filter held before, a forced run included. The buffer and the switches are on during init only.
+Six reference cycles later, on the eighth rising edge of ref after pd falls, init and rst fall together and the PFD and
+divider start. With a 100 MHz reference this is 70 to 80 ns after release, depending on where pd falls within a
+reference period.
 
 | Event | When |
 |---|---|
@@ -130,9 +132,11 @@ The tester reads the ring's frequency at each end of its tuning range as a count
 4. To measure the other end, change test_hi while test_en stays high, and wait for code_valid again.
 5. Lower test_en, then assert and release pd.
 
-The last step is needed because the lock time holds only from release, when the pre-charge starts the loop at the
-centre of its range. After a forced run the filter sits on a rail, and the loop would acquire from the end of the
-range.
+The last step is needed because the lock time holds only from release. After a forced run fp and fn sit on opposite
+rails; on release the pre-charge joins them and brings both filter nodes and both plates to vcm within init (within
+15 mV at every corner and crossing, init bench, row precharge_forced), so the loop starts at the centre of its range
+as after a long power-down. The whole loop after a forced run is run by `make forced-lock` at slow; its result is not
+recorded yet.
 
 The controller synchronises test_en and test_hi to ref_clk with two flops. Every change of either pin, and the end of
 reset, clears code_valid and starts a new measurement. The controller drives force_hi or force_lo, waits 32 reference
