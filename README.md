@@ -58,6 +58,9 @@ bench judges schematic leaves. The table is written by `tools/results.py` from t
 | phase_frequency | phase.freq_mhz | at least 792 and at most 808 MHz | 800.4 | slow_1p08V_0C, 3 runs | extracted core | .ci/run, 2026-12-27 (9c875e7) |
 <!-- end of results -->
 
+phase_spacing is measured on the ring core with equal loads on every phase. In the macro, where ph0 also clocks the
+divider, the spacing without mismatch fails the 2 degree limit at the slow corner.
+
 In that run the macro's configuration ended in SIGNOFF OPEN (25 of 30 spec items passed, every failing row on the
 open list; the three planted faults caught: the pump's diode at half width took loop_pm_deg to 32.9, 36.5 and 36.1
 degrees at typical, slow and fast, the CMFB's swapped sense and the controller's kept code_valid failed their rows),

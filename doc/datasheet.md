@@ -53,7 +53,9 @@ The test controller has these pins.
 
 Each phase pin is characterised with one sg13g2_buf_2 on a supply of its own and 10 fF of wire as its load, and fb and
 rst with one sg13g2_buf_1 each, which stands for the controller's synchroniser inputs. Keep your loads close to these,
-because the phase spacing and the divider's clock are only characterised there.
+because the phase spacing and the divider's clock are only characterised there. Inside the macro ph0 also drives the
+divider's clock input, and no other phase carries a matching load, so the spacing next to ph0 is wider than the
+phase_spacing row shows.
 
 ## Operating conditions
 
@@ -338,8 +340,9 @@ In the local CI run of commit 9c875e7 (2026-12-27), five rows were missed:
 - held_lock was met at typical and fast and missed at slow, with the ripple on avdd. At slow the supply reaches the
   frequency through the control current.
 - period_jitter was missed at every corner under the same ripple.
-- phase_spacing_mismatch was missed over the mismatch samples at typical, while phase_spacing without mismatch was
-  met at every corner.
+- phase_spacing_mismatch was missed over the mismatch samples at typical, and phase_spacing without mismatch was met
+  at every corner on the ring core alone, where every phase carries the same load. In the macro ph0 also clocks the
+  divider, and there the spacing without mismatch fails the 2 degree limit at the slow corner.
 - model_agreement: the model's reference-period frequency differs from the transistors' by up to 53, 222 and 32 MHz
   at typical, slow and fast from 100 to 500 ns after release, against 8. lock and loop_phase_margin, which the model
   judges, are met at every corner, but read the model's lock transient as a guide, not as the part's.
