@@ -67,27 +67,17 @@ def stop_running():
             process.kill()
 
 
-# niceness of the release bench's transistor runs, the longest path of the whole sign-off (doc/failures/ci-time.md)
-URGENT_NICE = -5
-
-
 class Run:
-    """One ngspice deck, started in the folder; several may run side by side, each on one thread. An urgent run takes
-    a higher priority where the user may raise it (root, as CI runs), so that the other runs of the sign-off do not
-    stretch it; elsewhere it runs at the normal priority, and says so."""
+    """One ngspice deck, started in the folder at the priority the bench was given; several may run side by side,
+    each on one thread."""
 
-    def __init__(self, deck, name, folder, tag, urgent=False):
+    def __init__(self, deck, name, folder, tag):
         self.name = name
         path = folder / f"{name}.sp"
         path.write_text(deck)
         print(f"{tag}: running {name}", flush=True)
         self.log = folder / f"{name}.log"
-        priority = []
-        if urgent and os.geteuid() == 0:
-            priority = ["nice", "-n", str(URGENT_NICE)]
-        elif urgent:
-            print(f"{tag}: {name} runs at the normal priority, since only root may raise it", flush=True)
-        command = priority + ["ngspice", "-b", str(path)]
+        command = ["ngspice", "-b", str(path)]
         with open(self.log, "w") as log:
             self.process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
         RUNNING.append(self.process)

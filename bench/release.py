@@ -45,7 +45,7 @@ def main():
     folder = Path(loopmodel.environment("DIR"))
 
     # transistors from release, while the blocks are characterised beside them
-    transistors = loopmodel.Run(release_deck(), "release", folder, "release", urgent=True)
+    transistors = loopmodel.Run(release_deck(), "release", folder, "release")
     parameters, tuning, _ = loopmodel.characterise(folder, "release")
     transistors.wait()
     table = measure.read_table(folder / "release.txt")

@@ -83,11 +83,10 @@ The local `.ci/run` of commit 9c875e7 took 8586 s on 8 cores: 7987 s for the mac
 planted faults, which signoff runs after the spec check. For its first 80 minutes two or three other simulations of
 this session ran beside it (release runs of 1.7 us at the hot low-supply crossings), so its wall times are longer than
 on an idle machine; the run of commit 33dcab7 on the design before took 6901 s. Both configurations set `patience = 2`,
-which doubles every bench's time-out (`doc/failures/ci-time.md`). Three things already shorten the run: the release
-bench's transistor run takes a higher priority (nice -5) where the user is root, as in CI; the macro's `signoff run`
-keeps two more runs going than the machine has cores (`-j`), because signoff starts runs in the order of the
-specification's rows and the release at slow and fast, the longest path, come after 44 others; and the held bench's
-whole-macro runs use KLU where it finds their operating point (not at slow). The cores are busy for most of the spec
+which doubles every bench's time-out (`doc/failures/ci-time.md`). Two things already shorten the run: the macro's
+`signoff run` keeps two more runs going than the machine has cores (`-j`), because signoff starts runs in the order of
+the specification's rows and the release at slow and fast, the longest path, come after 44 others; and the held bench's
+whole-macro runs use KLU where it finds their operating point (not at slow). No bench changes its own priority. The cores are busy for most of the spec
 check (about 745 CPU minutes in the run of 2a65235), so the run's length follows the machine's pace; how long CI takes
 is not known until it has run. The bench limits, before the doubling, are 120 minutes for held, 110 for release and 45
 for tuning. Each ngspice run is one thread; the minutes below are each bench run's wall time in that loaded run, where

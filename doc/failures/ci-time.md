@@ -181,3 +181,8 @@ Still open: on a machine this slow the whole run takes about as long as CI allow
 characterisation's oscillator time (fewer ring levels or shorter holds, 760 ns of oscillator in three runs now), which
 moves the model's figures and needs the model, release and test-code benches checked again at every corner; it was
 not made in this session.
+
+**The release bench's priority taken out (2026-12-27).** The release bench's transistor run raised its own priority
+(nice -5) where the user was root, against the house rule that no bench changes its own priority. It now runs at the
+priority that `signoff run` gives every bench; the Makefile still runs the drawn core's configuration at a lower
+priority beside the macro's, which orders runs within the one session that CI starts.
