@@ -16,7 +16,7 @@ END = "<!-- end of datasheet results -->"
 BENCH_SOURCES = {
     "release": "extracted core", "held": "extracted core", "tuning": "extracted core", "phase": "extracted core",
     "startup": "extracted core", "powerdown": "extracted core", "supply": "extracted core",
-    "cmfb": "schematic", "replica": "schematic", "noise": "schematic", "pfd": "schematic",
+    "cmfb": "schematic", "replica": "schematic", "noise": "schematic", "pfd": "schematic", "init": "schematic",
     "model": "model", "logic": "RTL and model", "flow": "routed layout",
 }
 FIGURE_SOURCES = {
