@@ -84,9 +84,9 @@ macro at slow with the extracted core: released after force_lo and a pd cycle, t
 ### Run times
 
 The local `.ci/run` of commit 00360c4 took 8166 s on 8 cores: 7636 s for the macro's spec check and 516 s for its
-planted faults, which signoff runs after the spec check. Up to three other simulations of this session ran beside it
-(the 1.7 us release after a forced run, `make forced-lock`, for its first 73 minutes, and tuning runs at the crossings),
-so its wall times are longer than on an idle machine; the run of commit 9c875e7 took 8586 s. Both configurations set
+planted faults, which signoff runs after the spec check. Other simulations of this session ran beside it, up to four
+ngspice runs at a time (the 1.7 us release after a forced run, `make forced-lock`, for its first 73 minutes, and tuning
+runs at the crossings), so its wall times are longer than on an idle machine; the run of commit 9c875e7 took 8586 s. Both configurations set
 `patience = 2`, which doubles every bench's time-out (`doc/failures/ci-time.md`). Two things already shorten the run:
 the macro's `signoff run` keeps two more runs going than the machine has cores (`-j`), because signoff starts runs in
 the order of the specification's rows and the release at slow and fast, the longest path, come after 44 others; and the
