@@ -86,16 +86,16 @@ macro at slow with the extracted core: released after force_lo and a pd cycle, t
 The local `.ci/run` of commit 00360c4 took 8166 s on 8 cores: 7636 s for the macro's spec check and 516 s for its
 planted faults, which signoff runs after the spec check. Other simulations of this session ran beside it, up to four
 ngspice runs at a time (the 1.7 us release after a forced run, `make forced-lock`, for its first 73 minutes, and tuning
-runs at the crossings), so its wall times are longer than on an idle machine; the run of commit 9c875e7 took 8586 s. Both configurations set
-`patience = 2`, which doubles every bench's time-out (`doc/failures/ci-time.md`). Two things already shorten the run:
-the macro's `signoff run` keeps two more runs going than the machine has cores (`-j`), because signoff starts runs in
-the order of the specification's rows and the release at slow and fast, the longest path, come after 44 others; and the
-held bench's whole-macro runs use KLU where it finds their operating point (not at slow). No bench changes its own
-priority. The cores are busy for most of the spec check (about 745 CPU minutes in the run of 2a65235), so the run's
-length follows the machine's pace; how long CI takes is not known until it has run. The bench limits, before the
-doubling, are 120 minutes for held, 110 for release and 45 for tuning. Each ngspice run is one thread; the minutes below
-are each bench run's wall time in that loaded run, where the command benches run up to three ngspice runs side by side,
-from `tools/bench_minutes.py`:
+runs at the crossings), so its wall times are longer than on an idle machine; the run of commit 9c875e7 took 8586 s.
+Both configurations set `patience = 2`, which doubles every bench's time-out (`doc/failures/ci-time.md`). Two things
+already shorten the run: the macro's `signoff run` keeps two more runs going than the machine has cores (`-j`), because
+signoff starts runs in the order of the specification's rows and the release at slow and fast, the longest path, come
+after 44 others; and the held bench's whole-macro runs use KLU where it finds their operating point (not at slow). No
+bench changes its own priority. The cores are busy for most of the spec check (about 745 CPU minutes in the run of
+2a65235), so the run's length follows the machine's pace; how long CI takes is not known until it has run. The bench
+limits, before the doubling, are 120 minutes for held, 110 for release and 45 for tuning. Each ngspice run is one
+thread; the minutes below are each bench run's wall time in that loaded run, where the command benches run up to three
+ngspice runs side by side, from `tools/bench_minutes.py`:
 
 | Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
