@@ -7,6 +7,10 @@ with fp = fn, steps fp - fn to +0.3 V, then forces the filter high; the lower ru
 then opens the force switches with fp - fn at -0.3 V. Each point is measured over 4 periods once it has settled: the
 warm start within 60 ns, and the big steps last at the slow corner, in up to 100 ns after a rise and 130 ns after a
 fall. The forced ends close the monotonic check at both ends of the range.
+
+As in the macro, ph0 also clocks the feedback divider. Over the forced top, from 20 ns after the force to the end of
+the upper run, the bench counts ph0's rises between the divider's first and last rise there: each of fb's periods
+must hold eight, and every ph0 period the divider lets pass is a missed edge.
 """
 
 import sys
@@ -27,6 +31,13 @@ STEP_NS = 60
 FORCE_HIGH_NS = 170
 OPEN_NS = 110
 STOP_NS = {"upper": 270, "lower": 290}
+DIVIDE = 8
+# the feedback divider on ph0, its reset low throughout, on dvdd as in the macro
+DIVIDER = """
+vdvdd dvdd 0 {dvdd}
+vrst rst 0 0
+xdiv dvdd 0 ph0 rst fb divider
+"""
 
 
 def step(at_ns, before, after):
@@ -42,7 +53,18 @@ def deck(name, bias):
     else:
         circuit = loopmodel.stepped_circuit("Azolock tuning range: forced low, then -0.3 V", control=-SWEEP_V,
                                             forced=step(OPEN_NS, 1.0, 0.0), forcehigh=0.0, bias=bias)
-    return loopmodel.recorded(circuit, name, STOP_NS[name] * 1e-9)
+    return loopmodel.recorded(circuit + DIVIDER, name, STOP_NS[name] * 1e-9, nodes=("ph0", "fb"))
+
+
+def missed_edges(ph0, fb):
+    """ph0's periods that the divider let pass over the forced top: rises of ph0 between fb's first and last rise
+    there, less eight for each of fb's periods; every ph0 rise in the window when fb has fewer than two."""
+    start, stop = (FORCE_HIGH_NS + 20) * 1e-9, STOP_NS["upper"] * 1e-9
+    divided = [edge for edge in fb if start <= edge <= stop]
+    if len(divided) < 2:
+        return len([edge for edge in ph0 if start <= edge <= stop])
+    counted = len([edge for edge in ph0 if divided[0] <= edge < divided[-1]])
+    return abs(counted - DIVIDE * (len(divided) - 1))
 
 
 def main():
@@ -50,11 +72,12 @@ def main():
     level = float(loopmodel.environment("VDD")) / 2
     bias = loopmodel.bias_levels(folder, "tuning")
     runs = {name: loopmodel.Run(deck(name, bias), name, folder, "tuning") for name in STOP_NS}
-    rises = {}
+    rises, divided = {}, {}
     for name, run in runs.items():
         run.wait()
         table = measure.read_table(folder / f"{name}.txt")
         rises[name] = measure.crossings(table["time"], measure.column(table, "ph0"), level)
+        divided[name] = measure.crossings(table["time"], measure.column(table, "fb"), level)
     figures = {}
     for key, what, name, start_ns in POINTS:
         figures[key] = loopmodel.four_periods(rises[name], start_ns)
@@ -70,6 +93,7 @@ def main():
     print(f"fmin_mhz = {fmin:.6g}")
     print(f"fmax_mhz = {fmax:.6g}")
     print(f"monotonic = {int(fmin < lowest < centre < highest < fmax)}")
+    print(f"top_missed_edges = {missed_edges(rises['upper'], divided['upper'])}")
 
 
 if __name__ == "__main__":

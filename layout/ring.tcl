@@ -31,10 +31,10 @@ set size(converter,tail)   {48 1 6}
 set size(converter,pair)   {2 0.13 2}
 set size(converter,mirror) {1 0.3 2}
 set size(converter,pd)     {0.15 0.13 1}
-set size(converter,inv1p)  {0.8 0.13 1}
-set size(converter,inv1n)  {0.5 0.13 1}
+set size(converter,inv1p)  {1.2 0.13 1}
+set size(converter,inv1n)  {1.2 0.13 1}
 set size(converter,inv2p)  {2 0.13 1}
-set size(converter,inv2n)  {0.8 0.13 1}
+set size(converter,inv2n)  {1.2 0.13 1}
 
 # Floorplan (um)
 set floor(gap) 3.0

@@ -18,14 +18,15 @@ balance near the
 inverter threshold} 250 0 0 0 0.2 0.2 {}
 T {matched to mmirp1} 450 20 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 20 0 0 0.2 0.2 {}
-T {trips near the middle of the
-comparator swing} 810 -275 0 0 0.2 0.2 {}
-T {short pull-down, light load
-on the comparator output} 810 -20 0 0 0.2 0.2 {}
+T {as wide as the pull-down: trips
+below the comparator's 0.85 V top
+at 1.32 V, pulls up in time at 1.08 V} 810 -275 0 0 0.2 0.2 {}
+T {short pull-down; with the
+pull-up it sets the trip point} 810 -20 0 0 0.2 0.2 {}
 T {drives the pin buffer and
 10 fF of wire at 2 GHz} 1010 -275 0 0 0.2 0.2 {}
-T {pull-down sized for
-the pin's fall at slow} 1010 -20 0 0 0.2 0.2 {}
+T {pull-down sized for the pin's
+fall into the divider at slow} 1010 -20 0 0 0.2 0.2 {}
 T {80 uA, eight pbias units: the comparator
 slews its output past the inverter at the
 ring's forced top at slow} 400 260 0 0 0.2 0.2 {}
@@ -36,14 +37,15 @@ balance near the
 inverter threshold} 250 560 0 0 0.2 0.2 {}
 T {matched to mmirn1} 450 580 0 0 0.2 0.2 {}
 T {defined low in power-down} 650 580 0 0 0.2 0.2 {}
-T {trips near the middle of the
-comparator swing} 810 285 0 0 0.2 0.2 {}
-T {short pull-down, light load
-on the comparator output} 810 540 0 0 0.2 0.2 {}
+T {as wide as the pull-down: trips
+below the comparator's 0.85 V top
+at 1.32 V, pulls up in time at 1.08 V} 810 285 0 0 0.2 0.2 {}
+T {short pull-down; with the
+pull-up it sets the trip point} 810 540 0 0 0.2 0.2 {}
 T {drives the pin buffer and
 10 fF of wire at 2 GHz} 1010 285 0 0 0.2 0.2 {}
-T {pull-down sized for
-the pin's fall at slow} 1010 540 0 0 0.2 0.2 {}
+T {pull-down sized for the pin's
+fall into the divider at slow} 1010 540 0 0 0.2 0.2 {}
 N -200 -400 1000 -400 {lab=avdd}
 N 120 60 1000 60 {lab=avss}
 N 120 160 1000 160 {lab=avdd}
@@ -162,20 +164,20 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 460 -150 0 1 {name=minp2 l=0.13u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -20 0 1 {name=mmirp1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -20 0 0 {name=mmirp2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -20 0 0 {name=mpdp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=minvp1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=minvp1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=minvp1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=minvp1n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -200 0 0 {name=minvp2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=minvp2n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=minvp2n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=mtailn l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 410 0 0 {name=minn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 410 0 1 {name=minn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 540 0 1 {name=mmirn1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 540 0 0 {name=mmirn2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 540 0 0 {name=mpdn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=minvn1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=minvn1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=minvn1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=minvn1n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 360 0 0 {name=minvn2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 500 0 0 {name=minvn2n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 500 0 0 {name=minvn2n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 260 -220 0 0 {name=w1 lab=tailp}
 C {lab_wire.sym} 380 -20 0 0 {name=w2 lab=mirp}
 C {lab_wire.sym} 540 -100 0 0 {name=w3 lab=outp}
