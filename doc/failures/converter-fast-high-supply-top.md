@@ -44,5 +44,6 @@ missed edge over the forced top at every corner and crossing; ff, 1.32 V, 0 C is
 Figures of the fixed converter (extracted core, `signoff sim`, 2026-12-27): ff, 1.32 V, 0 C gives top_missed_edges 0
 with the forced top at 1550.7 MHz.
 ss, 1.32 V, 0 C gives 0 with the forced top at 1520.1 MHz; typical, slow and fast 0 at 1359.7, 1245.1 and 1232.4 MHz;
-ss, 1.08 V, 100 C 0 at 907.0 MHz; ff, 1.08 V, 100 C 0 at 1116.7 MHz. Not yet run with this converter: the passives
-crossings, tt at 1.08 V and 100 C, the supply, phase, release and held benches, and CI.
+ss, 1.08 V, 100 C 0 at 907.0 MHz; ff, 1.08 V, 100 C 0 at 1116.7 MHz; tt, 1.08 V, 100 C 0 at 1025.0 MHz; ff with wcs
+passives 0 at 1080.0 MHz; ss with bcs passives 0 at 1192.8 MHz. Not yet run with this converter: the supply, phase,
+release and held benches, and CI.
