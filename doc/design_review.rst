@@ -139,6 +139,11 @@ Second review
      - serious
      - Equalising switches join fp with fn and the plates during init.
      - precharge_forced, init bench from both forced states.
+   * - S5
+     - At ff, 1.32 V, 0 C ph0 stopped clocking the divider near the ring's 1538 MHz top.
+     - serious
+     - The converter's first inverter 1.2/1.2 um and second pull-down 1.2 um.
+     - top_divided, tuning bench with the divider, at every corner and crossing.
 
 Corner-closing review
 ---------------------

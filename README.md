@@ -139,7 +139,7 @@ which CI prints before each run.
 | ota | Degenerated NMOS pair with long split tails copied from nflat (about 86 uA each), whose fp-side drain sinks ictl from the replica diode, plus a cascoded floor of 0.15 of a tail | about 190 uA |
 | replica | PMOS diode for pctl, a half-scale replica stage, and a weak-inversion tail-fed NMOS amplifier that sets nbn for a swing of vsw | about 80 uA |
 | stage | PMOS pair, long PMOS tail on pctl (1.4 times the replica diode), symmetric loads (diode NFET beside an NFET source on nbn) | about 145 uA each |
-| converter | Two PMOS comparators (80 uA tails) with swapped inputs and NMOS mirror loads, each with two inverters, the php and phn sides drawn as mirror images | about 160 uA of tail each, plus switching |
+| converter | Two PMOS comparators (80 uA tails) with swapped inputs and NMOS mirror loads, each with two inverters (the first 1.2/1.2 um, so that it trips below the comparator's top at 1.32 V), the php and phn sides drawn as mirror images | about 160 uA of tail each, plus switching |
 | pfd | Two sg13g2_dfrbp_1 with D high, reset by NOR(AND(up, dn), rst) in one sg13g2_a21oi_1 | |
 | divider | Three sg13g2_dfrbp_1 ripple toggles, divide by 8 | |
 | sequencer | Clock gate on ref enabled by pd low, two-flop synchroniser, six-cycle init, rst released with init | |
@@ -164,7 +164,7 @@ runs; the fixture ties force_hi and force_lo low and loads fb and rst with one b
 | flow | The stock OpenROAD flow on the test controller with sg13g2_stdcell, then timing at the slow and fast Liberty corners with a 5% derate, once |
 | held | An open-loop search of fp minus fn for 800 MHz on the oscillator (a first estimate from one stepped run, then secant steps, each run started warm with the bias block's settled levels), then the whole macro for 300 ns from that filter voltage with its wake-up sequence done, the reference aligned with the first divider edge, and 30 mV, 20 MHz square ripple on avdd |
 | powerdown | The whole macro with pd high and ref toggling at 100 MHz, current from a transient |
-| tuning | Bias and oscillator in two runs side by side, each started warm with the bias block's settled levels: fp minus fn at 0 V, then 0.3 V, then fp and fn on opposite rails as the force switches leave them (high); and the filter forced low, then fp minus fn at -0.3 V; monotonic from the low forced end through the sweep to the high one |
+| tuning | Bias and oscillator in two runs side by side, each started warm with the bias block's settled levels: fp minus fn at 0 V, then 0.3 V, then fp and fn on opposite rails as the force switches leave them (high); and the filter forced low, then fp minus fn at -0.3 V; monotonic from the low forced end through the sweep to the high one; ph0 clocks the divider in both runs, and the ph0 edges that fb misses over the forced top are counted (top_divided) |
 | phase | Replica, ring and converters at the corner's nominal control current for 800 MHz (one 44 ns transient from a kick, no search), order and spacing of ph0 to ph11, with a 30-sample mismatch run at the typical current |
 | supply | Bias and oscillator with a 30 mV step on avdd: the oscillator's sensitivity, the control current's share (bias to ictl) and a second ring fed by an ideal current (the ring's share), in MHz/V |
 | replica, cmfb | Loop gain by .ac with the loop broken at an inductor and capacitor pair |

@@ -2,32 +2,33 @@
 
 The corners pair typical transistors with 1.2 V and 25 C, slow with 1.08 V and 0 C, and fast with 1.32 V and 100 C.
 The crossings in `bench/crossings.toml` add the other ends of the supply and temperature ranges: ss at 1.32 V and 0 C,
-ff at 1.08 V and 100 C, ss and tt at 1.08 V and 100 C (where the ring is slowest for its control current), and the
+ff at 1.32 V and 0 C (where the ring is fastest), ff at 1.08 V and 100 C, ss and tt at 1.08 V and 100 C (where the ring is slowest for its control current), and the
 passives against the transistors (mos ff with res and cap wcs at 1.32 V and 100 C, mos ss with res and cap bcs at
 1.08 V and 0 C). Each crossing takes its nearest corner's passives unless named.
 
 ## Tuning at every crossing
 
-The tuning bench on the extracted ring core (`signoff sim bench/crossings.toml tuning`, 2026-12-26, on the ring,
-converters and OTA of 2026-12-26; ff with wcs passives from the rerun with the lower run's end at 290 ns,
-`failures/tuning-bench-lowest-window.md`). hot_top is the project's own row on the forced top at the two hot
-1.08 V crossings, at least 880 MHz.
+The tuning bench on the extracted ring core with ph0 clocking the real divider (`signoff sim signoff/azolock.toml
+tuning` at the three corners and `signoff sim bench/crossings.toml tuning` at the crossings, 2026-12-27, converter of
+commit 75498d1). hot_top is the project's own row on the forced top at the two hot 1.08 V crossings, at least
+880 MHz; top_divided counts the ph0 edges that the divider misses over the forced top, none allowed.
 
-| Conditions | Forced low | fp = fn | Forced high | Monotonic |
-|---|---|---|---|---|
-| typ_1p20V_25C | 109.3 | 795.0 | 1350.2 | 1 |
-| slow_1p08V_0C | 126.1 | 878.9 | 1241.9 | 1 |
-| fast_1p32V_100C | 111.7 | 703.7 | 1223.9 | 1 |
-| ss, 1.08 V, 100 C | 85.2 | 645.8 | 905.2 | 1 |
-| tt, 1.08 V, 100 C | 103.1 | 658.0 | 1021.0 | 1 |
-| ss, 1.32 V, 0 C | 130.4 | 900.2 | 1514.1 | 1 |
-| ff, 1.08 V, 100 C | 111.7 | 679.0 | 1110.9 | 1 |
-| ff, wcs passives, 1.32 V, 100 C | 85.7 | 596.6 | 1073.5 | 1 |
-| ss, bcs passives, 1.08 V, 0 C | 134.0 | 950.5 | 1188.3 | 1 |
+| Conditions | Forced low | fp = fn | Forced high | Monotonic | Missed divider edges |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 109.4 | 798.3 | 1359.7 | 1 | 0 |
+| slow_1p08V_0C | 126.2 | 882.3 | 1245.1 | 1 | 0 |
+| fast_1p32V_100C | 111.8 | 705.7 | 1232.4 | 1 | 0 |
+| ss, 1.08 V, 100 C | 85.2 | 646.7 | 907.0 | 1 | 0 |
+| tt, 1.08 V, 100 C | 103.4 | 659.2 | 1025.0 | 1 | 0 |
+| ss, 1.32 V, 0 C | 130.6 | 907.7 | 1520.1 | 1 | 0 |
+| ff, 1.32 V, 0 C | 121.4 | 868.2 | 1550.7 | 1 | 0 |
+| ff, 1.08 V, 100 C | 111.9 | 680.5 | 1116.7 | 1 | 0 |
+| ff, wcs passives, 1.32 V, 100 C | 85.8 | 598.0 | 1080.0 | 1 | 0 |
+| ss, bcs passives, 1.08 V, 0 C | 134.1 | 953.4 | 1192.8 | 1 | 0 |
 
-Frequencies in MHz. hot_top is met at both hot crossings (905.2 and 1021.0 MHz). The specification's tuning_high
-(1000 MHz) is judged at the three corners and met there; at ss, 1.08 V, 100 C the forced top is 905 MHz, below it.
-tuning_low is met everywhere.
+Frequencies in MHz. hot_top is met at both hot crossings (907.0 and 1025.0 MHz). The specification's tuning_high
+(1000 MHz) is judged at the three corners and met there; at ss, 1.08 V, 100 C the forced top is 907 MHz, below it.
+tuning_low and top_divided are met everywhere.
 
 ## Lock at the hot low-supply crossings
 

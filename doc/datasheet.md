@@ -76,28 +76,31 @@ The macro is characterised at three corners, with avdd and dvdd equal at each on
 
 ## Tuning range
 
-The tuning bench runs the bias block, the OTA and the extracted ring core with fp and fn driven, and counts ph0 at
-mid-rail with the filter forced low, at fp minus fn of -0.3, 0 and +0.3 V, and forced high. The specification's rows
-tuning_low (at most 600 MHz at the bottom) and tuning_high (at least 1000 MHz at the top) are judged at the three
-corners. The same bench was also run at the crossings of the supply and temperature ranges (`signoff sim
-bench/crossings.toml tuning`, 2026-12-26, extracted ring core), and the table gives both.
+The tuning bench runs the bias block, the OTA and the extracted ring core with fp and fn driven and ph0 clocking the
+divider, and counts ph0 at mid-rail with the filter forced low, at fp minus fn of -0.3, 0 and +0.3 V, and forced high.
+The specification's rows tuning_low (at most 600 MHz at the bottom) and tuning_high (at least 1000 MHz at the top) are
+judged at the three corners. The same bench was also run at the crossings of the supply and temperature ranges, and
+the table gives both (`signoff sim` at the corners and `signoff sim bench/crossings.toml tuning` at the crossings,
+2026-12-27, extracted ring core).
 
 | Conditions | Forced low (MHz) | fp = fn (MHz) | Forced high (MHz) |
 |---|---|---|---|
-| typ_1p20V_25C | 109.3 | 795.0 | 1350.0 |
-| slow_1p08V_0C | 126.1 | 878.9 | 1241.9 |
-| fast_1p32V_100C | 111.7 | 703.7 | 1223.9 |
-| ss, wcs passives, 1.08 V, 100 C (worst top) | 85.2 | 645.8 | 905.2 |
-| tt, typical passives, 1.08 V, 100 C | 103.1 | 658.0 | 1021.0 |
-| ss, wcs passives, 1.32 V, 0 C | 130.4 | 900.2 | 1514.1 |
-| ff, bcs passives, 1.08 V, 100 C | 111.7 | 679.0 | 1110.9 |
-| ff, wcs passives, 1.32 V, 100 C | 85.7 | 596.6 | 1073.5 |
-| ss, bcs passives, 1.08 V, 0 C (worst bottom) | 134.0 | 950.5 | 1188.3 |
+| typ_1p20V_25C | 109.4 | 798.3 | 1359.7 |
+| slow_1p08V_0C | 126.2 | 882.3 | 1245.1 |
+| fast_1p32V_100C | 111.8 | 705.7 | 1232.4 |
+| ss, wcs passives, 1.08 V, 100 C (worst top) | 85.2 | 646.7 | 907.0 |
+| tt, typical passives, 1.08 V, 100 C | 103.4 | 659.2 | 1025.0 |
+| ss, wcs passives, 1.32 V, 0 C | 130.6 | 907.7 | 1520.1 |
+| ff, bcs passives, 1.32 V, 0 C (best top) | 121.4 | 868.2 | 1550.7 |
+| ff, bcs passives, 1.08 V, 100 C | 111.9 | 680.5 | 1116.7 |
+| ff, wcs passives, 1.32 V, 100 C | 85.8 | 598.0 | 1080.0 |
+| ss, bcs passives, 1.08 V, 0 C (worst bottom) | 134.1 | 953.4 | 1192.8 |
 
-The tuning is monotonic at every one of them. The worst top is at slow transistors, 1.08 V and 100 C, where the ring
-is slowest for its control current: 905 MHz clears 800 MHz by 13%, and the model, with its parameters measured there,
-locks in 0.90 us (`make crossing-lock`, 2026-12-26). It is below the 1000 MHz of tuning_high, which is judged at the
-three corners and met there.
+The tuning is monotonic at every one of them, and at every one ph0 clocks the divider without a missed edge up to the
+forced top (row top_divided). The worst top is at slow transistors, 1.08 V and 100 C, where the ring is slowest for its
+control current: 907 MHz clears 800 MHz by 13%, and the model, with its parameters measured there on the converter
+before the present one, locks in 0.90 us (`make crossing-lock`, 2026-12-26). It is below the 1000 MHz of tuning_high,
+which is judged at the three corners and met there.
 
 ## Power-down and wake-up
 
@@ -152,7 +155,10 @@ while code_valid is high.
 The expected code is the ring's frequency in MHz times 0.64 (512 reference periods of 10 ns, counting one fb cycle
 for every eight ring cycles). For example, 800 MHz gives 512. The code saturates at 2047, which is reached only above
 3.2 GHz, well beyond the ring's top. The test_code row requires the code at each forced end and corner to fall within
-one count of the count predicted from the transistor tuning bench's forced frequency.
+one count of the count predicted from the transistor tuning bench's forced frequency. The divider follows ph0 over the ring's whole range:
+with ph0 clocking it, the tuning bench finds no missed edge up to the forced top at each corner and at each crossing of
+the supply and temperature ranges, 1551 MHz at the fastest, fast transistors at 1.32 V and 0 C (row top_divided, see
+"Tuning range"), so the code at the top end is valid there too.
 
 A change of test_hi with test_en low also starts a new window. The forces stay off, so this gives you a fresh count of
 the closed loop, 512 when it is locked. The first window after wake-up opens once the 32 settling cycles after the fall
@@ -350,7 +356,7 @@ In the local CI run of commit 00360c4 (2026-12-27), five rows were missed:
   judges, are met at every corner, but read the model's lock transient as a guide, not as the part's.
 - forced_top, a row of the project's own that keeps margin on the tuning range, was missed at typical. tuning_low and
   tuning_high, the specification's rows, were met at every corner. At the crossing of slow transistors, 1.08 V and
-  100 C the forced top is 905 MHz, below tuning_high's 1000 MHz (see "Tuning range"); the model locks there in
+  100 C the forced top is 907 MHz, below tuning_high's 1000 MHz (see "Tuning range"); the model locks there in
   0.90 us, and the lock on transistors over 1.5 us has not been measured there yet.
 
 held_lock, period_jitter, phase_spacing_mismatch and model_agreement each have at least three recorded attempts and
