@@ -256,8 +256,9 @@ vavdd avdd 0 {{vdd}}
 vpd pd 0 0
 xbias avdd 0 pd nbias pbias nflat vcm vsw bias
 vcontrol control 0 0
-bfp fp 0 v = min(max(v(vcm) + v(control) / 2, 0), {vdd})
-bfn fn 0 v = min(max(v(vcm) - v(control) / 2, 0), {vdd})
+vbelow below 0 0
+bfp fp 0 v = min(max(v(vcm) + (v(control) - v(below)) / 2, 0), {vdd})
+bfn fn 0 v = min(max(v(vcm) - (v(control) - v(below)) / 2, 0), {vdd})
 xota avdd 0 pd fp fn vcm nflat sensed ota
 vsense sensed pctl 0
 iprobe 0 pctl dc 0 ac 1
@@ -273,12 +274,22 @@ if {vdd} - centre < centre
 end
 let first = -0.98 * reach
 let step = 2 * 0.98 * reach / {SWEEP_POINTS - 1}
-dc vcontrol $&first $&reach $&step
+let span = -first
+set span = $&span
+set reach = $&reach
+set step = $&step
+* two sweeps out from fp = fn, whose operating point converges at every corner (a sweep that starts at the low end
+* found no operating point at slow): vbelow takes fp - fn down, vcontrol up
+dc vbelow 0 $span $step
 let ictl = -i(vsense)
 let vd = v(fp) - v(fn)
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt vd ictl
+wrdata sweep_low.txt vd ictl
+dc vcontrol 0 $reach $step
+let ictl = -i(vsense)
+let vd = v(fp) - v(fn)
+wrdata sweep_high.txt vd ictl
 alter vcontrol dc = {2 * vdd}
 op
 let top = -i(vsense)
@@ -301,8 +312,11 @@ echo "pole_hz = $&pole"
 """
     figures = run(deck, "control", folder, tag)
     high, low, centre, pole, vcm = need(figures, ["ictl_high", "ictl_low", "ictl_centre", "pole_hz", "vcm"], "control")
-    table = measure.read_table(folder / "sweep.txt")
-    pairs = list(zip(measure.column(table, "vd"), measure.column(table, "ictl")))
+    pairs = set()
+    for name in ("sweep_low.txt", "sweep_high.txt"):
+        table = measure.read_table(folder / name)
+        pairs.update(zip(measure.column(table, "vd"), measure.column(table, "ictl")))
+    pairs = sorted(pairs)
     if len(pairs) < SWEEP_POINTS - 1:
         raise BenchError(f"the control sweep has {len(pairs)} points")
     # the forced ends put fp and fn on opposite rails
