@@ -74,11 +74,14 @@ signoff: netlists layout
 
 test: netlists layout unit signoff
 
-# whole loop from power-down release at typical, and its frequency plot
-demo: netlists
-	signoff sim signoff/azolock.toml release --corner typ_1p20V_25C
-	$(PYTHON) tools/measure.py trace build/signoff/azolock.sim.release/spec/release/typ_1p20V_25C/release.txt build/release_typ.csv
-	$(PYTHON) tools/plot_release.py build/release_typ.csv doc/release_typ.png
+# whole loop from power-down release at typical, and its frequency plot; the ring is the drawn core, so the layout
+# comes first. The release bench's model_agreement row is missed (signoff/pending), and signoff sim then ends with
+# status 1: the plot is still made from the transistor run, and the status is printed
+demo: netlists layout
+	signoff sim signoff/azolock.toml release --corner typ_1p20V_25C; status=$$?; \
+	$(PYTHON) tools/measure.py trace build/signoff/azolock.sim.release/spec/release/typ_1p20V_25C/release.txt build/release_typ.csv && \
+	$(PYTHON) tools/plot_release.py build/release_typ.csv doc/release_typ.png || exit 1; \
+	if [ $$status != 0 ]; then echo "demo: signoff sim ended with status $$status; its lines above name the missed row or the failure"; fi
 
 # place and route the test controller, then time it at slow and fast
 .PHONY: flow
@@ -86,7 +89,7 @@ flow:
 	$(PYTHON) flow/run.py
 
 # each block's shortest bench at every crossing, outside CI
-CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_100C,ff_wcs_1p32V_100C,ss_bcs_1p08V_0C,ss_1p08V_100C,tt_1p08V_100C
+CROSSING_CORNERS := ss_1p32V_0C,ff_1p32V_0C,ff_1p08V_100C,ff_wcs_1p32V_100C,ss_bcs_1p08V_0C,ss_1p08V_100C,tt_1p08V_100C
 CROSSING_BENCHES := startup pump init cmfb otatf replica noise phase pfd headroom tuning
 
 .PHONY: crossings

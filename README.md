@@ -116,7 +116,7 @@ kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages come from `requireme
 
 | Command | What it does |
 |---|---|
-| `make deps demo` | Runs the main job: the whole loop as transistors from power-down release at the typical corner, and plots its reference-period frequency to `doc/release_typ.png`. |
+| `make deps demo` | Runs the main job: the whole loop as transistors from power-down release at the typical corner, and plots its reference-period frequency to `doc/release_typ.png`. The bench's model_agreement row is missed (open list), so signoff sim ends with status 1; the plot is still made and the status printed. |
 | `make deps test` | Netlists every schematic, runs the unit tests, prints the open items, and runs `signoff run` on every configuration in `signoff/`, side by side, the drawn core's at a lower priority. `.ci/run` calls this. |
 | `make netlists` | Netlists each leaf's drawn xschem schematic into `build/xschem/`. |
 | `make flow` | Places and routes the test controller with the stock OpenROAD flow and times it at slow and fast (`flow/run.py`). |
