@@ -45,5 +45,10 @@ Figures of the fixed converter (extracted core, `signoff sim`, 2026-12-27): ff, 
 with the forced top at 1550.7 MHz.
 ss, 1.32 V, 0 C gives 0 with the forced top at 1520.1 MHz; typical, slow and fast 0 at 1359.7, 1245.1 and 1232.4 MHz;
 ss, 1.08 V, 100 C 0 at 907.0 MHz; ff, 1.08 V, 100 C 0 at 1116.7 MHz; tt, 1.08 V, 100 C 0 at 1025.0 MHz; ff with wcs
-passives 0 at 1080.0 MHz; ss with bcs passives 0 at 1192.8 MHz. Not yet run with this converter: the supply, phase,
-release and held benches, and CI.
+passives 0 at 1080.0 MHz; ss with bcs passives 0 at 1192.8 MHz.
+
+In the local CI run of commit 7d2476e (2026-12-27, extracted core), with this converter: top_divided 0 at the three
+corners with the same tops; supply_current 2.863 mA at typical (2.831 mA before, limit 3); phase_spacing 0.64, 0.73
+and 0.92 degrees at typical, slow and fast; release_lock 0.095%; release_lock_corners 0.483% at slow and 0.077% at fast;
+test_code 0.65 counts at worst; held_lock 0.306, 1.372 and 0.484% (slow still open). The first CI run with it (commit
+1076b2f) stopped at slow in the control sweep, `control-sweep-operating-point.md`.
