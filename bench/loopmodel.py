@@ -312,11 +312,12 @@ echo "pole_hz = $&pole"
 """
     figures = run(deck, "control", folder, tag)
     high, low, centre, pole, vcm = need(figures, ["ictl_high", "ictl_low", "ictl_centre", "pole_hz", "vcm"], "control")
-    pairs = set()
+    # both halves start at fp = fn; one point per fp - fn, so the tuning table never holds two currents at one voltage
+    current = {}
     for name in ("sweep_low.txt", "sweep_high.txt"):
         table = measure.read_table(folder / name)
-        pairs.update(zip(measure.column(table, "vd"), measure.column(table, "ictl")))
-    pairs = sorted(pairs)
+        current.update(zip(measure.column(table, "vd"), measure.column(table, "ictl")))
+    pairs = sorted(current.items())
     if len(pairs) < SWEEP_POINTS - 1:
         raise BenchError(f"the control sweep has {len(pairs)} points")
     # the forced ends put fp and fn on opposite rails
